@@ -1,0 +1,12 @@
+* ----------------------------------------------------------------------------
+* line_slow.spice   line written and read at 2.5 MS/s
+* ----------------------------------------------------------------------------
+.param m           = 4
+.param speed_level = 0
+
+* 0.8 V pp differential tone, 113/1024 of 10 MHz
+Vsrcp  srcp  0  SIN(0.45  0.2 1.1035meg)
+Vsrcn  srcn  0  SIN(0.45 -0.2 1.1035meg)
+
+.include $ROOT/benches/line.spice
+.end

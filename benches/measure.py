@@ -1,0 +1,303 @@
+# ----------------------------------------------------------------------------
+# measure.py   figures of the spuram benches from ngspice data
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE_MV = 800.0
+CELLS = 16
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and
+    wr_singlescale, keyed by vector name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_values(path):
+    """Lines 'name value' written by a deck for this script alone."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no value file {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value'")
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: value not finite")
+            values[fields[0]] = value
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, signal, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("sample instant outside the simulated time")
+    return np.interp(instants, time, signal)
+
+
+# ----------------------------------------------------------------------------
+# Read-back error
+# ----------------------------------------------------------------------------
+
+def sample_instants(table, vdd, cells):
+    """Write instants are the opening edges of the feedback switch while the
+    input switch is closed; read instants are the falling edges of valid."""
+    time = table["time"]
+    level = vdd / 2
+    fb_open = crossings(time, table["fbgate"], level, rising=False)
+    sin_closed = value_at(time, table["sin"], fb_open) > level
+    writes = fb_open[sin_closed]
+    reads = crossings(time, table["valid"], level, rising=False)
+    if len(writes) != cells:
+        raise MeasureError(f"{len(writes)} write samples, expected {cells}")
+    if len(reads) != cells:
+        raise MeasureError(f"{len(reads)} read samples, expected {cells}")
+    if not np.all(reads > writes[-1]):
+        raise MeasureError("a read sample precedes the last write")
+    return writes, reads
+
+
+def readback_errors_mv(table, vdd, cells=CELLS):
+    """Differential output at each read minus differential input at the
+    pins when the feedback switch opened for that cell, in mV."""
+    writes, reads = sample_instants(table, vdd, cells)
+    time = table["time"]
+    vin = value_at(time, table["vinp"] - table["vinn"], writes)
+    vout = value_at(time, table["voutp"] - table["voutn"], reads)
+    return 1e3 * (vout - vin)
+
+
+def rms_error_pct(errors_mv, noise_mv):
+    if noise_mv < 0 or not math.isfinite(noise_mv):
+        raise MeasureError("noise estimate missing or negative")
+    errors = np.asarray(errors_mv, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no errors to average")
+    rms = math.sqrt(float(np.mean(errors ** 2)) + noise_mv ** 2)
+    return 100.0 * rms / FULL_SCALE_MV
+
+
+def worst_error_mv(errors_mv):
+    errors = np.asarray(errors_mv, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no errors to compare")
+    return float(np.max(np.abs(errors)))
+
+
+def noise_mv(values):
+    """Write-phase sampled noise and read-phase output noise, both RMS
+    differential volts from .noise, added in quadrature."""
+    for name in ("noise_write_v", "noise_read_v"):
+        if name not in values:
+            raise MeasureError(f"{name} missing")
+        if values[name] < 0:
+            raise MeasureError(f"{name} negative")
+    return 1e3 * math.hypot(values["noise_write_v"], values["noise_read_v"])
+
+
+def average_power_mw(table, vdd):
+    """Supply power averaged from the first rise of busy to its last fall,
+    which spans a written and read line."""
+    time = table["time"]
+    level = vdd / 2
+    rises = crossings(time, table["busy"], level, rising=True)
+    falls = crossings(time, table["busy"], level, rising=False)
+    if rises.size == 0 or falls.size == 0 or falls[-1] <= rises[0]:
+        raise MeasureError("no busy interval to average over")
+    start, stop = rises[0], falls[-1]
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    current = np.concatenate((value_at(time, table["supply"], [start]), table["supply"][inside],
+                              value_at(time, table["supply"], [stop])))
+    charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(span)))
+    return 1e3 * vdd * charge / (stop - start)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def phase_margin_deg(frequency, gain_db, phase_deg):
+    """Phase margin of a loop gain that is positive at low frequency: 180
+    plus its unwrapped phase where the magnitude first falls through 0 dB."""
+    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
+    phase = phase - 360.0 * round(phase[0] / 360.0)
+    below = np.nonzero(gain_db < 0)[0]
+    if gain_db[0] <= 0:
+        raise MeasureError("loop gain below 0 dB at the lowest frequency")
+    if abs(phase[0]) > 45.0:
+        raise MeasureError("loop gain not positive at the lowest frequency")
+    if below.size == 0:
+        raise MeasureError("loop gain never falls through 0 dB")
+    index = below[0]
+    fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+    crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    log_f = math.log10(frequency[index - 1]) + fraction * (
+        math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+    return 180.0 + crossing, 10 ** log_f
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def bench_line(folder, vdd):
+    table = read_table(os.path.join(folder, "line.txt"))
+    values = read_values(os.path.join(folder, "values.txt"))
+    errors = readback_errors_mv(table, vdd)
+    noise = noise_mv(values)
+    return {
+        "error_pct": rms_error_pct(errors, noise),
+        "error_rms_mv": math.sqrt(float(np.mean(errors ** 2))),
+        "error_worst_mv": worst_error_mv(errors),
+        "noise_estimate_mv": noise,
+        "power_mw": average_power_mw(table, vdd),
+    }
+
+
+def bench_pattern(folder, vdd):
+    table = read_table(os.path.join(folder, "line.txt"))
+    return {"max_error_mv": worst_error_mv(readback_errors_mv(table, vdd))}
+
+
+def bench_single(folder, vdd, cells):
+    table = read_table(os.path.join(folder, "line.txt"))
+    return readback_errors_mv(table, vdd, cells)
+
+
+def bench_pedestal(folder, vdd):
+    return {"pedestal_mv": float(bench_single(folder, vdd, 1)[0])}
+
+
+def bench_pedestal_late(folder, vdd):
+    """Cell 0, whose select edge is late, against cell 1 beside it."""
+    errors = bench_single(folder, vdd, 2)
+    return {"sel_late_shift_mv": abs(float(errors[0] - errors[1]))}
+
+
+def bench_droop(folder, vdd):
+    """Cells 0 and 1 written alike; cell 0 read at once, cell 1 after the
+    hold. Both reads give an error against the same written input."""
+    table = read_table(os.path.join(folder, "line.txt"))
+    time = table["time"]
+    level = vdd / 2
+    fb_open = crossings(time, table["fbgate"], level, rising=False)
+    writes = fb_open[value_at(time, table["sin"], fb_open) > level]
+    reads = crossings(time, table["valid"], level, rising=False)
+    if len(writes) != 2 or len(reads) != 3:
+        raise MeasureError(f"{len(writes)} writes and {len(reads)} reads, expected 2 and 3")
+    vout = value_at(time, table["voutp"] - table["voutn"], reads)
+    vin = value_at(time, table["vinp"] - table["vinn"], writes)
+    at_once = vout[0] - vin[0]
+    held = vout[2] - vin[1]
+    return {"droop_mv": 1e3 * abs(held - at_once)}
+
+
+def bench_loop(folder, vdd):
+    figures = {}
+    worst = {}
+    for loop in ("dm", "cm"):
+        for phase in ("write", "read"):
+            table = read_table(os.path.join(folder, f"loop_{loop}_{phase}.txt"))
+            margin, crossing = phase_margin_deg(
+                table["frequency"], table["gain_db"], table["phase_deg"])
+            figures[f"{loop}_{phase}_pm_deg"] = margin
+            figures[f"{loop}_{phase}_crossing_mhz"] = crossing / 1e6
+            figures[f"{loop}_{phase}_dc_gain_db"] = float(table["gain_db"][0])
+            worst[loop] = min(worst.get(loop, math.inf), margin)
+    figures["dm_pm_deg"] = worst["dm"]
+    figures["cm_pm_deg"] = worst["cm"]
+    return figures
+
+
+def bench_startup(folder, vdd):
+    """The deck prints the common-mode figure; this adds the first access."""
+    return {"readback_error_mv": abs(float(bench_single(folder, vdd, 1)[0]))}
+
+
+BENCHES = {
+    "line": bench_line,
+    "pattern": bench_pattern,
+    "pedestal": bench_pedestal,
+    "pedestal_late": bench_pedestal_late,
+    "droop": bench_droop,
+    "loop": bench_loop,
+    "startup": bench_startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        print("measure.py: SIGNOFF_VDD not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder, vdd)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

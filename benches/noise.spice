@@ -1,0 +1,84 @@
+* ----------------------------------------------------------------------------
+* noise.spice   sampled noise of a write and a read, from .noise
+* ----------------------------------------------------------------------------
+* ngspice's devices are silent in transient, so the noise of a clocked
+* store is estimated here with the switches held: cell 0 tracking for the
+* write phase, cell 0 joined for the read phase. Noise below 100 kHz is left
+* out because a write and the read of the same cell, under 2 us apart, cancel
+* it as a correlated double sample. The including deck sets speed_level.
+.include $ROOT/benches/store.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, references and input
+* ----------------------------------------------------------------------------
+Vdd    vdd     0  {vdd}
+Iib    vdd     ibias  10u
+Rib    vdd     ibias  10meg
+Vcm    vcmsrc  0  0.45
+Vspeed speed   0  {speed_level}
+Vsrcp  srcp    0  dc 0.45 ac 1
+Vsrcn  srcn    0  0.45
+
+* ----------------------------------------------------------------------------
+* Switches held, write phase
+* ----------------------------------------------------------------------------
+Vfb    fb      0  {vdd}
+Vsin   sin     0  {vdd}
+Vsout  sout    0  0
+Vsel0  sel0    0  {vdd}
+Vsel1  sel1    0  0
+Vsel2  sel2    0  0
+Vsel3  sel3    0  0
+Vsel4  sel4    0  0
+Vsel5  sel5    0  0
+Vsel6  sel6    0  0
+Vsel7  sel7    0  0
+Vsel8  sel8    0  0
+Vsel9  sel9    0  0
+Vsel10 sel10   0  0
+Vsel11 sel11   0  0
+Vsel12 sel12   0  0
+Vsel13 sel13   0  0
+Vsel14 sel14   0  0
+Vsel15 sel15   0  0
+
+* ----------------------------------------------------------------------------
+* Probes
+* ----------------------------------------------------------------------------
+* Ewrite reads cell 0's two capacitor voltages. Rhold sets the summing nodes
+* at DC for the read phase alone, where the held charge does so on silicon;
+* at 1 Tohm it is absent in the write phase.
+Ewrite wnoise  0  poly(4) xdut.xrow.xcell0.topp 0 xdut.xrow.xcell0.botp 0
++                         xdut.xrow.xcell0.topn 0 xdut.xrow.xcell0.botn 0
++                         0 1 -1 -1 1
+Rhold1 voutp   xdut.sump  1t
+Rhold2 voutn   xdut.sumn  1t
+
+* rshunt gives every node 100 Gohm to ground. The operating point of the
+* loop closed through the row does not converge without it, and it is
+* negligible at the frequencies analysed here.
+.options rshunt=1e11
+
+.control
+set num_threads=1
+let vsup = @vdd[dc]
+
+* ----------------------------------------------------------------------------
+* Write phase
+* ----------------------------------------------------------------------------
+noise v(wnoise) vsrcp dec 20 100k 10g
+setplot noise2
+echo "noise_write_v $&onoise_total" > values.txt
+
+* ----------------------------------------------------------------------------
+* Read phase
+* ----------------------------------------------------------------------------
+alter vfb   dc = 0
+alter vsin  dc = 0
+alter vsout dc = $&vsup
+alter rhold1 resistance = 1g
+alter rhold2 resistance = 1g
+noise v(voutp, voutn) vsrcp dec 20 100k 10g
+setplot noise4
+echo "noise_read_v $&onoise_total" >> values.txt
+.endc

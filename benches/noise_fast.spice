@@ -1,0 +1,6 @@
+* ----------------------------------------------------------------------------
+* noise_fast.spice   sampled noise estimate, fast mode
+* ----------------------------------------------------------------------------
+.param speed_level = {vdd}
+.include $ROOT/benches/noise.spice
+.end

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* single.spice   one cell written at e0 and read back
+* ----------------------------------------------------------------------------
+* The deck that includes this sets .param e0, m (1 fast, 4 slow), sel0_late
+* and rst_release, provides vdd, ibias, vcmsrc, srcp, srcn and speed, and
+* runs .tran to tstop, with uic and e0 of 3 us where the supply is up from
+* the start. Each burst is cut after cell 0 by stopping the clock
+* and pulsing reset, so a run costs two slots.
+.include $ROOT/benches/store.spice
+.include $ROOT/benches/sequencer.spice
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+.param tick  = 12.5n
+.param cut   = {e0 + (8*m + 1)*tick}
+.param r0    = {e0 + (8*m + 4)*tick}
+.param tstop = {r0 + (9*m + 2)*tick}
+
+Vclka  clk     clkmid  PULSE(0 {vdd} {e0 - 25p} 50p 50p 6.2n {tick} {8*m})
+Vclkb  clkmid  0       PULSE(0 {vdd} {r0 - 25p} 50p 50p 6.2n {tick} {9*m})
+Vrst   rst_n   0  PWL(0 {vdd} 1n {vdd} 1.05n 0 {rst_release} 0 {rst_release + 50p} {vdd}
++                     {cut} {vdd} {cut + 50p} 0 {cut + tick} 0 {cut + tick + 50p} {vdd})
+Vwr    write   0  PWL(0 0 {e0 - 10n} 0 {e0 - 9.95n} {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0)
+Vrd    read    0  PWL(0 0 {r0 - 10n} 0 {r0 - 9.95n} {vdd} {r0 + 5n} {vdd} {r0 + 5.05n} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.xrow.fbn) v(sin) v(valid) v(vcm) i(vdd)
+run
+let vinp   = v(vinp)
+let vinn   = v(vinn)
+let voutp  = v(voutp)
+let voutn  = v(voutn)
+let fbgate = v(xdut.xrow.fbn)
+let sin    = v(sin)
+let valid  = v(valid)
+wrdata line.txt vinp vinn voutp voutn fbgate sin valid
+.endc

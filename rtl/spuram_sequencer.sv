@@ -1,0 +1,162 @@
+// ----------------------------------------------------------------------------
+// spuram_sequencer.sv   access sequencer for the sixteen-cell row
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module spuram_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        speed,
+    input  logic        write,
+    input  logic        read,
+    output logic        fb,
+    output logic        sin,
+    output logic        sout,
+    output logic [15:0] sel,
+    output logic        busy,
+    output logic        valid
+);
+
+    // ------------------------------------------------------------------------
+    // Slot positions
+    // ------------------------------------------------------------------------
+    localparam logic [2:0] WRITE_RELEASE = 3'd6;
+    localparam logic [2:0] READ_VALID    = 3'd4;
+    localparam logic [2:0] READ_RELEASE  = 3'd5;
+
+    // ------------------------------------------------------------------------
+    // Burst state
+    // ------------------------------------------------------------------------
+    logic       reading;
+    logic       fast;
+    logic       lead;
+    logic [3:0] slot;
+    logic [4:0] tick;
+
+    logic       busy_next;
+    logic       reading_next;
+    logic       fast_next;
+    logic       lead_next;
+    logic [3:0] slot_next;
+    logic [4:0] tick_next;
+
+    logic       lead_end;
+    logic       slot_end;
+
+    assign lead_end = fast ? 1'b1 : (tick[1:0] == 2'd3);
+    assign slot_end = fast ? (tick[2:0] == 3'd7) : (tick == 5'd31);
+
+    // Write wins when both requests are high in idle. Requests are levels,
+    // and one sampled while busy is dropped, so a held request starts its
+    // burst one idle tick after the running one ends.
+    always_comb begin
+        busy_next    = busy;
+        reading_next = reading;
+        fast_next    = fast;
+        lead_next    = lead;
+        slot_next    = slot;
+        tick_next    = tick;
+
+        if (!busy) begin
+            if (write || read) begin
+                busy_next    = 1'b1;
+                reading_next = !write;
+                fast_next    = speed;
+                lead_next    = !write;
+                slot_next    = 4'd0;
+                tick_next    = 5'd0;
+            end
+        end else if (lead) begin
+            tick_next = tick + 5'd1;
+            if (lead_end) begin
+                lead_next = 1'b0;
+                tick_next = 5'd0;
+            end
+        end else if (slot_end) begin
+            tick_next = 5'd0;
+            slot_next = slot + 4'd1;
+            if (slot == 4'd15) begin
+                busy_next = 1'b0;
+            end
+        end else begin
+            tick_next = tick + 5'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Output decode
+    // ------------------------------------------------------------------------
+    // Outputs are decoded from the next state and registered, so every switch
+    // line leaves a flop and edges issued on one tick arrive together.
+    logic [2:0]  position_next;
+    logic [15:0] cell_next;
+    logic        fb_next;
+    logic        sin_next;
+    logic        sout_next;
+    logic [15:0] sel_next;
+    logic        valid_next;
+
+    assign position_next = fast_next ? tick_next[2:0] : tick_next[4:2];
+
+    always_comb begin
+        cell_next = 16'd0;
+        cell_next[slot_next] = 1'b1;
+    end
+
+    always_comb begin
+        fb_next    = 1'b1;
+        sin_next   = 1'b1;
+        sout_next  = 1'b0;
+        sel_next   = 16'd0;
+        valid_next = 1'b0;
+
+        if (busy_next && !reading_next) begin
+            if (position_next < WRITE_RELEASE) begin
+                sel_next = cell_next;
+            end
+            fb_next = (position_next != WRITE_RELEASE);
+        end else if (busy_next) begin
+            sin_next = 1'b0;
+            if (!lead_next && position_next < READ_RELEASE) begin
+                sel_next  = cell_next;
+                sout_next = 1'b1;
+                fb_next   = 1'b0;
+            end
+            valid_next = !lead_next && (position_next == READ_VALID);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    // Reset is asserted asynchronously. Its release needs no synchronizer
+    // while write and read are low, because the idle state maps onto itself.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy    <= 1'b0;
+            reading <= 1'b0;
+            fast    <= 1'b0;
+            lead    <= 1'b0;
+            slot    <= 4'd0;
+            tick    <= 5'd0;
+            fb      <= 1'b1;
+            sin     <= 1'b1;
+            sout    <= 1'b0;
+            sel     <= 16'd0;
+            valid   <= 1'b0;
+        end else begin
+            busy    <= busy_next;
+            reading <= reading_next;
+            fast    <= fast_next;
+            lead    <= lead_next;
+            slot    <= slot_next;
+            tick    <= tick_next;
+            fb      <= fb_next;
+            sin     <= sin_next;
+            sout    <= sout_next;
+            sel     <= sel_next;
+            valid   <= valid_next;
+        end
+    end
+
+endmodule

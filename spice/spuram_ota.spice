@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------------
+* spuram_ota.spice   two-stage fully differential Miller OTA
+* ----------------------------------------------------------------------------
+
+.subckt spuram_ota vdd vss inp inn outp outn cmc nbias pbias
+
+* ----------------------------------------------------------------------------
+* Local PMOS reference and cascode bias
+* ----------------------------------------------------------------------------
+XMR1  pref   nbias  vss   vss  sg13_lv_nmos w=2u    l=1u             ; Iu, copy of the nbias diode
+XMR2  pref   pref   vdd   vdd  sg13_lv_pmos w=4.5u  l=1u             ; gm/ID 8, 2.2 uA/um
+XMC1  vcasn  pref   vdd   vdd  sg13_lv_pmos w=1.1u  l=1u             ; Iu/4
+XMC2  vcasn  vcasn  cstk  vss  sg13_lv_nmos w=1u    l=1u             ; cascode Vgs, 2.9 uA/um
+XMC3  cstk   vcasn  vss   vss  sg13_lv_nmos w=0.8u  l=2u             ; triode foot, loads at 0.17 V
+
+* ----------------------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------------------
+* Input pair bulks sit on the tail node, which buys about 60 mV of tail
+* headroom at ss_cold for a 0.45 V input common mode.
+XMT   tail   pbias  vdd   vdd  sg13_lv_pmos w=24u   l=1u   ng=4      ; 6 Iu trimmed tail
+XM1   xp     inp    tail  tail sg13_lv_pmos w=32u   l=0.5u ng=4      ; gm/ID 15, 30 uA, 0.43 mS
+XM2   xn     inn    tail  tail sg13_lv_pmos w=32u   l=0.5u ng=4      ; gm/ID 15, 30 uA, 0.43 mS
+XM5   xn     vcasn  ln    vss  sg13_lv_nmos w=16u   l=1u             ; cascode, gm/ID 14
+XM6   xp     vcasn  lp    vss  sg13_lv_nmos w=16u   l=1u             ; cascode, gm/ID 14
+XM3   ln     cmc    vss   vss  sg13_lv_nmos w=9u    l=1u   ng=3      ; 3x the CMFB diode, 30 uA
+XM4   lp     cmc    vss   vss  sg13_lv_nmos w=9u    l=1u   ng=3      ; 3x the CMFB diode, 30 uA
+
+* Bleed currents lift the first-stage outputs once the CMFB has cut the loads,
+* which frees a stage stuck with both outputs at vdd.
+XMB1  xn     pref   vdd   vdd  sg13_lv_pmos w=0.45u l=1u             ; Iu/10 bleed
+XMB2  xp     pref   vdd   vdd  sg13_lv_pmos w=0.45u l=1u             ; Iu/10 bleed
+
+* ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+XM7   outn   xn     vss   vss  sg13_lv_nmos w=46u   l=1u   ng=8      ; gm/ID 12, 150 uA, 1.9 mS
+XM8   outp   xp     vss   vss  sg13_lv_nmos w=46u   l=1u   ng=8      ; gm/ID 12, 150 uA, 1.9 mS
+XM9   outn   pref   vdd   vdd  sg13_lv_pmos w=68u   l=1u   ng=8      ; 15 Iu load
+XM10  outp   pref   vdd   vdd  sg13_lv_pmos w=68u   l=1u   ng=8      ; 15 Iu load
+
+* ----------------------------------------------------------------------------
+* Miller compensation
+* ----------------------------------------------------------------------------
+XRZ1  xn     zn     vss        rppd  w=0.5u  l=2.6u                  ; 1.5 kohm, zero near p2
+XRZ2  xp     zp     vss        rppd  w=0.5u  l=2.6u                  ; 1.5 kohm, zero near p2
+XCC1  zn     outn   cap_cmim   w=25.8u l=25.8u                        ; 1.0 pF, 65 MHz with 0.43 mS
+XCC2  zp     outp   cap_cmim   w=25.8u l=25.8u                        ; 1.0 pF, 65 MHz with 0.43 mS
+
+.ends spuram_ota

@@ -1,0 +1,245 @@
+# ----------------------------------------------------------------------------
+# test_measure.py   known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+VDD = 1.2
+CASES = os.path.join(HERE, "cases")
+
+
+# ----------------------------------------------------------------------------
+# Synthetic store
+# ----------------------------------------------------------------------------
+
+def synthetic_line(offsets_mv, tick=12.5e-9, tone=1.1035e6):
+    """A write burst then a read burst on a 0.1 ns grid. fbgate falls at
+    tick 6 of each write slot and tick 0 of each read slot; valid is high
+    during tick 4 of each read slot. The output during valid holds the
+    input at the write instant plus the given offset."""
+    cells = len(offsets_mv)
+    step = 0.1e-9
+    read_start = (8 * cells + 1) * tick
+    end = read_start + 8 * cells * tick + 2 * tick
+    time = np.arange(0.0, end, step)
+    vin = 0.375 * np.sin(2 * np.pi * tone * time)
+    fbgate = np.full_like(time, VDD)
+    sin = np.where(time < read_start - tick, VDD, 0.0)
+    valid = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for cell in range(cells):
+        write_open = (8 * cell + 6) * tick
+        fbgate[(time >= write_open) & (time < write_open + tick)] = 0.0
+        slot = read_start + 8 * cell * tick
+        fbgate[(time >= slot) & (time < slot + 5 * tick)] = 0.0
+        # the sampled edge crosses mid-step, half a grid step early
+        held = 0.375 * np.sin(2 * np.pi * tone * (write_open - step / 2)) + 1e-3 * offsets_mv[cell]
+        valid[(time >= slot + 4 * tick) & (time < slot + 5 * tick)] = VDD
+        vout[(time >= slot) & (time < slot + 5 * tick + step)] = held
+    return {
+        "time": time,
+        "vinp": 0.45 + vin / 2,
+        "vinn": 0.45 - vin / 2,
+        "voutp": 0.45 + vout / 2,
+        "voutn": 0.45 - vout / 2,
+        "fbgate": fbgate,
+        "sin": sin,
+        "valid": valid,
+        "busy": np.where((time > 10e-9) & (time < end - tick), VDD, 0.0),
+        "supply": np.full_like(time, 0.5e-3),
+    }
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def test_crossings_known_times():
+    time = np.linspace(0, 10, 101)
+    ramp = np.where(time < 5, time, 10 - time)
+    assert measure.crossings(time, ramp, 2.0, rising=True) == pytest.approx([2.0])
+    assert measure.crossings(time, ramp, 2.0, rising=False) == pytest.approx([8.0])
+
+
+def test_value_outside_time_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+# ----------------------------------------------------------------------------
+# Read-back error
+# ----------------------------------------------------------------------------
+
+def test_readback_errors_recover_offsets_with_sign():
+    offsets = [1.0 * (cell - 7.5) for cell in range(16)]
+    errors = measure.readback_errors_mv(synthetic_line(offsets), VDD)
+    assert errors == pytest.approx(offsets, abs=0.05)
+
+
+def test_readback_uses_fb_edge_of_write_not_of_read():
+    # a read slot's fb edge has sin open, so it must not count as a write
+    table = synthetic_line([0.0] * 16)
+    writes, reads = measure.sample_instants(table, VDD, 16)
+    assert writes[0] == pytest.approx(6 * 12.5e-9, abs=0.2e-9)
+    assert reads[0] == pytest.approx((8 * 16 + 1) * 12.5e-9 + 5 * 12.5e-9, abs=0.2e-9)
+
+
+def test_missing_read_fails():
+    table = synthetic_line([0.0] * 16)
+    table["valid"][table["time"] > table["time"][-1] - 12 * 12.5e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.readback_errors_mv(table, VDD)
+
+
+def test_rms_error_known_answer():
+    assert measure.rms_error_pct([3.2] * 16, 0.0) == pytest.approx(0.4)
+    assert measure.rms_error_pct([3.2, -3.2], 2.4) == pytest.approx(0.5)
+    assert measure.rms_error_pct([6.4] * 4, 0.0) == pytest.approx(0.8)
+
+
+def test_rms_error_needs_noise():
+    with pytest.raises(measure.MeasureError):
+        measure.rms_error_pct([1.0], float("nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.rms_error_pct([1.0], -1.0)
+
+
+def test_worst_error_either_order():
+    assert measure.worst_error_mv([1.0, -5.0, 3.0]) == 5.0
+    assert measure.worst_error_mv([3.0, -5.0, 1.0]) == 5.0
+    assert measure.worst_error_mv([-2.0, 4.0]) == 4.0
+    assert measure.worst_error_mv([4.0, -2.0]) == 4.0
+
+
+def test_noise_adds_in_quadrature():
+    values = {"noise_write_v": 3e-4, "noise_read_v": 4e-4}
+    assert measure.noise_mv(values) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_mv({"noise_write_v": 3e-4})
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def two_pole_loop(gain, pole1, pole2):
+    frequency = np.logspace(2, 10, 801)
+    response = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    return frequency, 20 * np.log10(np.abs(response)), np.degrees(np.angle(response)), response
+
+
+def test_phase_margin_two_poles():
+    frequency, gain_db, phase_deg, response = two_pole_loop(2000.0, 1e5, 1e8)
+    margin, crossing = measure.phase_margin_deg(frequency, gain_db, phase_deg)
+    # exact crossing of the analytic loop
+    fine = np.logspace(7, 9, 200001)
+    magnitude = 2000.0 / np.abs((1 + 1j * fine / 1e5) * (1 + 1j * fine / 1e8))
+    exact_f = fine[np.argmin(np.abs(magnitude - 1))]
+    exact = 180 - math.degrees(math.atan(exact_f / 1e5) + math.atan(exact_f / 1e8))
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert crossing == pytest.approx(exact_f, rel=0.02)
+
+
+def test_phase_margin_rejects_inverted_loop():
+    frequency, gain_db, phase_deg, _ = two_pole_loop(2000.0, 1e5, 1e8)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency, gain_db, phase_deg + 180.0)
+
+
+def test_phase_margin_needs_crossing():
+    frequency = np.logspace(2, 4, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency, np.full(11, 20.0), np.zeros(11))
+
+
+# ----------------------------------------------------------------------------
+# Files and the command
+# ----------------------------------------------------------------------------
+
+def test_garbled_files_fail():
+    for name in ("garbled_wrdata.txt", "short_row_wrdata.txt"):
+        with pytest.raises(measure.MeasureError):
+            measure.read_table(os.path.join(CASES, name))
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(os.path.join(CASES, "garbled_values.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_line_bench_end_to_end(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "line.txt", synthetic_line([3.2] * 16))
+    (tmp_path / "values.txt").write_text("noise_write_v 0\nnoise_read_v 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["measure.py", "line"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_pct"]) == pytest.approx(0.4, abs=0.01)
+
+
+def test_command_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["measure.py", "line"]) == 1
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert measure.main(["measure.py", "line"]) == 2
+    assert measure.main(["measure.py", "nonsense"]) == 2
+
+
+def test_droop_known_answer_either_sign(tmp_path):
+    for held_offset, expected in ((-2.0, 2.5), (3.0, 2.5)):
+        table = synthetic_droop(0.5, held_offset)
+        write_table(tmp_path / "line.txt", table)
+        assert measure.bench_droop(str(tmp_path), VDD)["droop_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def synthetic_droop(first_offset_mv, held_offset_mv, tick=12.5e-9):
+    """Two writes of a DC level, one read of cell 0, a hold, then reads of
+    cells 0 and 1."""
+    step = 0.1e-9
+    time = np.arange(0.0, 60 * tick, step)
+    level = 0.3
+    fbgate = np.full_like(time, VDD)
+    sin = np.where(time < 17 * tick, VDD, 0.0)
+    valid = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for cell in range(2):
+        start = (8 * cell + 6) * tick
+        fbgate[(time >= start) & (time < start + tick)] = 0.0
+    reads = ((18 * tick, first_offset_mv), (36 * tick, first_offset_mv), (44 * tick, held_offset_mv))
+    for slot, offset in reads:
+        fbgate[(time >= slot) & (time < slot + 5 * tick)] = 0.0
+        valid[(time >= slot + 4 * tick) & (time < slot + 5 * tick)] = VDD
+        vout[(time >= slot) & (time < slot + 5 * tick + step)] = level + 1e-3 * offset
+    vin = np.full_like(time, level)
+    return {"time": time, "vinp": 0.45 + vin / 2, "vinn": 0.45 - vin / 2,
+            "voutp": 0.45 + vout / 2, "voutn": 0.45 - vout / 2,
+            "fbgate": fbgate, "sin": sin, "valid": valid}
+
+
+def test_power_counts_only_the_busy_interval():
+    table = synthetic_line([0.0] * 16)
+    assert measure.average_power_mw(table, VDD) == pytest.approx(0.6, rel=1e-3)
+    busy = table["busy"] > VDD / 2
+    table["supply"] = np.where(busy, 1e-3, 50e-3)
+    assert measure.average_power_mw(table, VDD) == pytest.approx(1.2, rel=0.01)
+    table["busy"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.average_power_mw(table, VDD)
