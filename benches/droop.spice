@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------
 .param tick      = 12.5n
 .param sel0_late = 0
-.param e0        = 3u
+.param e0        = 1.5u
 .param cut1      = {e0 + 17*tick}
 .param r1        = {e0 + 20*tick}
 .param cut2      = {r1 + 10*tick}
@@ -35,9 +35,12 @@ Vsrcn  srcn    0  PWL(0 0.25 {cut2 + tick} 0.25 {cut2 + tick + 1n} 0.65)
 * ----------------------------------------------------------------------------
 * Clock and requests
 * ----------------------------------------------------------------------------
-Vclka  clk     clkb  PULSE(0 {vdd} {e0 - 25p} 50p 50p 6.2n {tick} 16)
-Vclkb  clkb    clkc  PULSE(0 {vdd} {r1 - 25p} 50p 50p 6.2n {tick} 9)
-Vclkc  clkc    0     PULSE(0 {vdd} {r2 - 25p} 50p 50p 6.2n {tick} 17)
+Vclken clken   0  PWL(0 0 {e0 - 3n} 0 {e0 - 2.95n} {vdd}
++                     {e0 + 15*tick + 9n} {vdd} {e0 + 15*tick + 9.05n} 0
++                     {r1 - 3n} 0 {r1 - 2.95n} {vdd}
++                     {r1 + 8*tick + 9n} {vdd} {r1 + 8*tick + 9.05n} 0
++                     {r2 - 3n} 0 {r2 - 2.95n} {vdd}
++                     {r2 + 16*tick + 9n} {vdd} {r2 + 16*tick + 9.05n} 0)
 Vrst   rst_n   0  PWL(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd}
 +                     {cut1} {vdd} {cut1 + 50p} 0 {cut1 + tick} 0 {cut1 + tick + 50p} {vdd}
 +                     {cut2} {vdd} {cut2 + 50p} 0 {cut2 + tick} 0 {cut2 + tick + 50p} {vdd}

@@ -15,10 +15,10 @@
 * one tick past its end.
 .param tick     = 12.5n
 .param sel0_late = 0
-.param e0       = {2u + m*1u}
+.param e0       = {1u + m*0.5u}
 .param read0    = {e0 + (128*m + 1)*tick}
 .param line_end = {read0 + 129*m*tick}
-.param pulses   = {129*m + 129*m + 4}
+.param clkstop  = {e0 + (258*m + 3)*tick + 9n}
 .param tstop    = {line_end + 2*tick}
 
 * ----------------------------------------------------------------------------
@@ -33,13 +33,13 @@ Vspeed speed   0  {speed_level}
 * ----------------------------------------------------------------------------
 * Clock and requests
 * ----------------------------------------------------------------------------
-Vclk   clk     0  PULSE(0 {vdd} {e0 - 25p} 50p 50p 6.2n {tick} {pulses})
+Vclken clken   0  PWL(0 0 {e0 - 3n} 0 {e0 - 2.95n} {vdd} {clkstop} {vdd} {clkstop + 50p} 0)
 Vrst   rst_n   0  PWL(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})
 Vwr    write   0  PWL(0 0 10n 0 10.05n {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0)
 Vrd    read    0  PWL(0 0 {e0 + 20n} 0 {e0 + 20.05n} {vdd} {read0 + 5n} {vdd}
 +                     {read0 + 5.05n} 0)
 
-.tran 0.1n {tstop} 0 2n uic
+.tran 0.1n {tstop} 0 5n uic
 
 .control
 set num_threads=1

@@ -1,6 +1,10 @@
 * ----------------------------------------------------------------------------
-* loop.spice   differential and common-mode loop gain, write and read
+* loop.spice   store opened for its differential and common-mode loops
 * ----------------------------------------------------------------------------
+* The deck that includes this sets the switch lines fb, sin, sout and sel0,
+* and cfg to 0 for the write and 1 for the read configuration. It runs one AC analysis with both
+* injections, which stay apart in the symmetric schematic: the differential
+* one at the OTA inputs and the common one at cmc.
 .include $ROOT/spice/spuram_core.spice
 
 * ----------------------------------------------------------------------------
@@ -27,92 +31,73 @@ XCLp   voutp  0      cap_cmim w=18.2u l=18.2u
 XCLn   voutn  0      cap_cmim w=18.2u l=18.2u
 
 * ----------------------------------------------------------------------------
-* Store opened at the OTA inputs and at cmc
+* Store opened at the OTA outputs
 * ----------------------------------------------------------------------------
-* The loops are broken where they enter a gate, so the break loads nothing.
-* Ldc holds the summing nodes at DC in the read configuration, where the
-* cell's charge sets them on silicon, and is open at the loop's frequencies.
+* Both loops pass the OTA outputs: the differential one through the row,
+* the common-mode one through the CMFB and, with the summing nodes tied to
+* the outputs, through the input pair and its tail. The loop gain comes from
+* Middlebrook's double injection there, a voltage in series and a current
+* into the load side, each run once with a differential and a common part
+* that stay apart in the symmetric schematic. Rhold keeps the summing nodes
+* defined in the read configuration, where the cell's charge sets them on
+* silicon; at 1 Tohm it is absent above DC.
 xbias  vdd 0 ibias speed trim0 trim1 trim2 nbias pbias spuram_bias
-xota   vdd 0 ainp ainn voutp voutn acmc nbias pbias spuram_ota
-xcmfb  vdd 0 voutp voutn vcm fcmc nbias spuram_cmfb
+xota   vdd 0 sumn sump ap an cmc nbias pbias spuram_ota
+xcmfb  vdd 0 voutp voutn vcm cmc nbias spuram_cmfb
 xrow   vdd 0 vinp vinn voutp voutn sump sumn blp bln fb sin sout
 +      sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      spuram_row
-xwire  0 sump sumn blp bln voutp voutn nbias pbias fcmc spuram_wires
+xwire  0 sump sumn blp bln voutp voutn nbias pbias cmc spuram_wires
 
-Lbrkp  sump   ainn   1e12
-Lbrkn  sumn   ainp   1e12
-Lbrkc  fcmc   acmc   1e12
-Ldcp   voutp  sump   1e12
-Ldcn   voutn  sumn   1e12
-Cinjp  ainn   injp   1
-Cinjn  ainp   injn   1
-Cinjc  acmc   injc   1
-Vinjp  injp   0      dc 0 ac 0
-Vinjn  injn   0      dc 0 ac 0
-Vinjc  injc   0      dc 0 ac 0
-
-* ----------------------------------------------------------------------------
-* Switch settings, write
-* ----------------------------------------------------------------------------
-Vfb    fb     0      {vdd}
-Vsin   sin    0      {vdd}
-Vsout  sout   0      0
-Vsel0  sel0   0      {vdd}
-
-* rshunt gives every node 100 Gohm to ground. The operating point of the
-* loop closed through the row does not converge without it, and it is
-* negligible at the frequencies analysed here.
-.options rshunt=1e11
+Vzp    ap     voutp  dc 0 ac 1.5
+Vzn    an     voutn  dc 0 ac 0.5
+Izp    0      voutp  dc 0 ac 0
+Izn    0      voutn  dc 0 ac 0
+Rholdp voutp  sump   1t
+Rholdn voutn  sumn   1t
 
 .control
+set num_threads=1
+optran 0 0 0 2n 2u 0
 set wr_singlescale
 set wr_vecnames
-let vsup = @vdd[dc]
+let read_config = @vcfg[dc]
 
 * ----------------------------------------------------------------------------
-* Write configuration
+* Voltage injection
 * ----------------------------------------------------------------------------
-alter vinjp ac = 0.5
-alter vinjn ac = -0.5
-ac dec 40 100 10g
-let frequency = real(frequency)
-let loop = -(v(sump) - v(sumn)) / (v(ainn) - v(ainp))
-let gain_db = db(loop)
-let phase_deg = cph(loop) * 180 / pi
-wrdata loop_dm_write.txt gain_db phase_deg
-
-alter vinjp ac = 0
-alter vinjn ac = 0
-alter vinjc ac = 1
-ac dec 40 100 10g
-let loop = -v(fcmc) / v(acmc)
-let gain_db = db(loop)
-let phase_deg = cph(loop) * 180 / pi
-wrdata loop_cm_write.txt gain_db phase_deg
+ac dec 40 1k 10g
+let ratio_dm = -(v(ap) - v(an)) / (v(voutp) - v(voutn))
+let ratio_cm = -(v(ap) + v(an)) / (v(voutp) + v(voutn))
+let dm_re = real(ratio_dm)
+let dm_im = imag(ratio_dm)
+let cm_re = real(ratio_cm)
+let cm_im = imag(ratio_cm)
+if read_config > 0.5
+  wrdata loop_read_v.txt dm_re dm_im cm_re cm_im
+else
+  wrdata loop_write_v.txt dm_re dm_im cm_re cm_im
+end
 
 * ----------------------------------------------------------------------------
-* Read configuration
+* Current injection
 * ----------------------------------------------------------------------------
-alter vfb  dc = 0
-alter vsin dc = 0
-alter vsout dc = $&vsup
-alter vinjc ac = 0
-alter vinjp ac = 0.5
-alter vinjn ac = -0.5
-ac dec 40 100 10g
-let loop = -(v(sump) - v(sumn)) / (v(ainn) - v(ainp))
-let gain_db = db(loop)
-let phase_deg = cph(loop) * 180 / pi
-wrdata loop_dm_read.txt gain_db phase_deg
-
-alter vinjp ac = 0
-alter vinjn ac = 0
-alter vinjc ac = 1
-ac dec 40 100 10g
-let loop = -v(fcmc) / v(acmc)
-let gain_db = db(loop)
-let phase_deg = cph(loop) * 180 / pi
-wrdata loop_cm_read.txt gain_db phase_deg
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 1.5
+alter izn acmag = 0.5
+ac dec 40 1k 10g
+let through_dm = i(vzp) - i(vzn)
+let through_cm = i(vzp) + i(vzn)
+let ratio_dm = -through_dm / (through_dm + 1)
+let ratio_cm = -through_cm / (through_cm + 2)
+let dm_re = real(ratio_dm)
+let dm_im = imag(ratio_dm)
+let cm_re = real(ratio_cm)
+let cm_im = imag(ratio_cm)
+if read_config > 0.5
+  wrdata loop_read_i.txt dm_re dm_im cm_re cm_im
+else
+  wrdata loop_write_i.txt dm_re dm_im cm_re cm_im
+end
 .endc
-.end

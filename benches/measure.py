@@ -247,17 +247,31 @@ def bench_droop(folder, vdd):
     return {"droop_mv": 1e3 * abs(held - at_once)}
 
 
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios at one
+    point: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def bench_loop(folder, vdd):
     figures = {}
     worst = {}
-    for loop in ("dm", "cm"):
-        for phase in ("write", "read"):
-            table = read_table(os.path.join(folder, f"loop_{loop}_{phase}.txt"))
-            margin, crossing = phase_margin_deg(
-                table["frequency"], table["gain_db"], table["phase_deg"])
+    for phase in ("write", "read"):
+        voltage = read_table(os.path.join(folder, f"loop_{phase}_v.txt"))
+        current = read_table(os.path.join(folder, f"loop_{phase}_i.txt"))
+        frequency = voltage["frequency"]
+        if not np.allclose(frequency, current["frequency"]):
+            raise MeasureError(f"{phase}: injection runs on different frequencies")
+        for loop in ("dm", "cm"):
+            loop_gain = middlebrook(
+                voltage[f"{loop}_re"] + 1j * voltage[f"{loop}_im"],
+                current[f"{loop}_re"] + 1j * current[f"{loop}_im"])
+            gain_db = 20 * np.log10(np.abs(loop_gain))
+            phase_deg = np.degrees(np.angle(loop_gain))
+            margin, crossing = phase_margin_deg(frequency, gain_db, phase_deg)
             figures[f"{loop}_{phase}_pm_deg"] = margin
             figures[f"{loop}_{phase}_crossing_mhz"] = crossing / 1e6
-            figures[f"{loop}_{phase}_dc_gain_db"] = float(table["gain_db"][0])
+            figures[f"{loop}_{phase}_dc_gain_db"] = float(gain_db[0])
             worst[loop] = min(worst.get(loop, math.inf), margin)
     figures["dm_pm_deg"] = worst["dm"]
     figures["cm_pm_deg"] = worst["cm"]

@@ -45,22 +45,21 @@ Vsel15 sel15   0  0
 * ----------------------------------------------------------------------------
 * Probes
 * ----------------------------------------------------------------------------
-* Ewrite reads cell 0's two capacitor voltages. Rhold sets the summing nodes
-* at DC for the read phase alone, where the held charge does so on silicon;
-* at 1 Tohm it is absent in the write phase.
+* Ewrite reads cell 0's two capacitor voltages. Rhold keeps the summing
+* nodes defined in the read phase, where the held charge sets them on
+* silicon; at 1 Tohm it is absent above DC. The operating points come from
+* ngspice's transient start (optran), which settles the store from zero as
+* a power-up does, because Newton iteration does not converge on the loop
+* closed through the row.
 Ewrite wnoise  0  poly(4) xdut.xrow.xcell0.topp 0 xdut.xrow.xcell0.botp 0
 +                         xdut.xrow.xcell0.topn 0 xdut.xrow.xcell0.botn 0
 +                         0 1 -1 -1 1
 Rhold1 voutp   xdut.sump  1t
 Rhold2 voutn   xdut.sumn  1t
 
-* rshunt gives every node 100 Gohm to ground. The operating point of the
-* loop closed through the row does not converge without it, and it is
-* negligible at the frequencies analysed here.
-.options rshunt=1e11
-
 .control
 set num_threads=1
+optran 0 0 0 2n 2u 0
 let vsup = @vdd[dc]
 
 * ----------------------------------------------------------------------------
@@ -76,8 +75,6 @@ echo "noise_write_v $&onoise_total" > values.txt
 alter vfb   dc = 0
 alter vsin  dc = 0
 alter vsout dc = $&vsup
-alter rhold1 resistance = 1g
-alter rhold2 resistance = 1g
 noise v(voutp, voutn) vsrcp dec 20 100k 10g
 setplot noise4
 echo "noise_read_v $&onoise_total" >> values.txt

@@ -1,13 +1,23 @@
 * ----------------------------------------------------------------------------
 * sequencer.spice   access sequencer in d_cosim with its bridges
 * ----------------------------------------------------------------------------
-* The deck provides clk, rst_n, speed, write and read, and sel0_late, a delay
-* of sel0's falling edge (0 but in the pedestal variant). Only one analysis
+* The deck provides clken, rst_n, speed, write and read, and sel0_late, a
+* delay of sel0's falling edge (0 but in the pedestal variant). The 80 MHz
+* clock rises at whole multiples of 12.5 ns while clken is high, and clken
+* must move only while the clock is low. It is gated as logic, so a stopped
+* clock costs the analog solver nothing, and it reaches d_cosim through a
+* bridge pair, because Icarus fails with a time reversal when an event
+* reaches it ahead of the analog solution. Only one analysis
 * may run in a deck that holds this, because d_cosim does not start again.
 * rst_n must start high and fall, because Icarus runs the reset branch only
 * on an edge and leaves every register unknown otherwise.
 * The bridge delay is a dfrbp_1 clock-to-output time and the output ramps
 * are a sg13g2_buf_1 into 10 fF, from the kit's typical Liberty.
+Vseq_osc seq_osc  0  1
+Aseq_osc seq_osc seq_clkfree                                              seq_clock
+Aseq_en  [clken] [seq_clken]                                             seq_adc
+Aseq_and [seq_clkfree seq_clken] seq_clkgate                              seq_gate
+Aseq_clk [seq_clkgate] [clk]                                              seq_dac
 Aseq_in  [clk rst_n speed write read]
 +        [seq_clk seq_rst_n seq_speed seq_write seq_read]                  seq_adc
 Aseq     [seq_clk seq_rst_n seq_speed seq_write seq_read]
@@ -25,6 +35,9 @@ Aseq_out [seq_fb seq_sin seq_sout
 Aseq_late seq_sel0 seq_sel0d seq_late
 .model seq_late  d_buffer   rise_delay=1p     fall_delay={1p + sel0_late}
 
+.model seq_clock d_osc      cntl_array=[0 1] freq_array=[80e6 80e6] duty_cycle=0.5
++                init_phase=180    rise_delay=1p     fall_delay=1p
+.model seq_gate  d_and      rise_delay=1p     fall_delay=1p
 .model seq_adc   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 +                rise_delay=1p     fall_delay=1p
 .model seq_logic d_cosim    simulation="ivlng"

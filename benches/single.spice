@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * single.spice   one cell written at e0 and read back
 * ----------------------------------------------------------------------------
-* The deck that includes this sets .param e0, m (1 fast, 4 slow), sel0_late
-* and rst_release, provides vdd, ibias, vcmsrc, srcp, srcn and speed, and
-* runs .tran to tstop, with uic and e0 of 3 us where the supply is up from
-* the start. Each burst is cut after cell 0 by stopping the clock
+* The deck that includes this sets .param e0, m (1 fast, 4 slow), sel0_late,
+* rst_release and t_cm, the time at which the output common mode is taken
+* before any access, provides vdd, ibias, vcmsrc, srcp, srcn and speed, and
+* runs .tran to tstop, with uic and e0 of 1.5 us where the supply is up
+* from the start. e0 is a whole number of ticks. Each burst is cut after cell 0 by stopping the clock
 * and pulsing reset, so a run costs two slots.
 .include $ROOT/benches/store.spice
 .include $ROOT/benches/sequencer.spice
@@ -17,19 +18,39 @@
 .param r0    = {e0 + (8*m + 4)*tick}
 .param tstop = {r0 + (9*m + 2)*tick}
 
-Vclka  clk     clkmid  PULSE(0 {vdd} {e0 - 25p} 50p 50p 6.2n {tick} {8*m})
-Vclkb  clkmid  0       PULSE(0 {vdd} {r0 - 25p} 50p 50p 6.2n {tick} {9*m})
+Vclken clken   0  PWL(0 0 {e0 - 3n} 0 {e0 - 2.95n} {vdd}
++                     {e0 + (8*m - 1)*tick + 9n} {vdd} {e0 + (8*m - 1)*tick + 9.05n} 0
++                     {r0 - 3n} 0 {r0 - 2.95n} {vdd}
++                     {r0 + (9*m - 1)*tick + 9n} {vdd} {r0 + (9*m - 1)*tick + 9.05n} 0)
 Vrst   rst_n   0  PWL(0 {vdd} 1n {vdd} 1.05n 0 {rst_release} 0 {rst_release + 50p} {vdd}
 +                     {cut} {vdd} {cut + 50p} 0 {cut + tick} 0 {cut + tick + 50p} {vdd})
 Vwr    write   0  PWL(0 0 {e0 - 10n} 0 {e0 - 9.95n} {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0)
 Vrd    read    0  PWL(0 0 {r0 - 10n} 0 {r0 - 9.95n} {vdd} {r0 + 5n} {vdd} {r0 + 5.05n} 0)
+Vtcm   tcm     0  {t_cm}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.xrow.fbn) v(sin) v(valid) v(vcm) i(vdd)
+save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.xrow.fbn) v(sin) v(valid) v(vcm) v(tcm) i(vdd)
 run
+
+* ----------------------------------------------------------------------------
+* State before the access
+* ----------------------------------------------------------------------------
+let t_cm   = v(tcm)[0]
+let t_idle = t_cm - 1u
+let cm     = (v(voutp) + v(voutn)) / 2 - v(vcm)
+meas tran cm_at find cm at=$&t_cm
+meas tran idle_a avg i(vdd) from=$&t_idle to=$&t_cm
+let cm_error_mv     = abs(cm_at) * 1000
+let idle_current_ua = -idle_a * 1e6
+echo "cm_error_mv = $&cm_error_mv"
+echo "idle_current_ua = $&idle_current_ua"
+
+* ----------------------------------------------------------------------------
+* Access
+* ----------------------------------------------------------------------------
 let vinp   = v(vinp)
 let vinn   = v(vinn)
 let voutp  = v(voutp)

@@ -7,6 +7,7 @@
 .param e0          = 15u
 .param m           = {4 - 3*speed}
 .param sel0_late   = 0
+.param t_cm        = 14u
 .param rst_release = 12u
 
 Vdd    vdd     0  PWL(0 0 10u {vdd})
@@ -19,8 +20,4 @@ Vsrcn  srcn    0  PWL(0 0 10u 0.45 {e0 - 50n} 0.45 {e0 - 49n} 0.3)
 
 .include $ROOT/benches/single.spice
 .tran 0.1n {tstop} 0 20n
-.meas tran outcm      find par('(v(voutp) + v(voutn))/2 - v(vcm)') at=14u
-.meas tran cm_error_mv param='abs(outcm)*1000'
-.meas tran idle_a     avg i(vdd) from=13u to=14u
-.meas tran idle_current_ua param='-idle_a*1e6'
 .end

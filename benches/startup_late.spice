@@ -8,6 +8,7 @@
 .param e0          = 8u
 .param m           = {4 - 3*speed}
 .param sel0_late   = 0
+.param t_cm        = 7u
 .param rst_release = 5u
 
 Vdd    vdd     0  {vdd}
@@ -21,6 +22,4 @@ Vsrcn  srcn    0  PWL(0 0.45 {e0 - 50n} 0.45 {e0 - 49n} 0.3)
 .include $ROOT/benches/single.spice
 .ic v(voutp)={vdd} v(voutn)={vdd} v(xdut.sump)={vdd} v(xdut.sumn)={vdd}
 .tran 0.1n {tstop} 0 20n uic
-.meas tran outcm      find par('(v(voutp) + v(voutn))/2 - v(vcm)') at=7u
-.meas tran cm_error_mv param='abs(outcm)*1000'
 .end

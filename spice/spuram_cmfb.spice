@@ -25,11 +25,11 @@ XMC3  cstk   vcasn  vss   vss  sg13_lv_nmos w=0.8u  l=2u             ; OTA casco
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
-XMT   tail   pref   vdd   vdd  sg13_lv_pmos w=16u   l=1u   ng=2      ; 2 Iu tail
-XM1   cmc    sense  tail  tail sg13_lv_pmos w=4u    l=0.5u           ; gm/ID 10, 10 uA, 0.1 mS
-XM2   dump   vcm    tail  tail sg13_lv_pmos w=4u    l=0.5u           ; gm/ID 10, 10 uA, 0.1 mS
-XM5   cmc    vcasn  dcas  vss  sg13_lv_nmos w=5.3u  l=1u             ; a third of the OTA cascode
-XM3   dcas   cmc    vss   vss  sg13_lv_nmos w=3u    l=1u             ; diode, a third of each OTA load
-XM4   dump   dump   vss   vss  sg13_lv_nmos w=3u    l=1u             ; matches XM3
+XMT   tail   pref   vdd   vdd  sg13_lv_pmos w=32u   l=1u   ng=4      ; 4 Iu tail
+XM1   cmc    sense  tail  tail sg13_lv_pmos w=16u   l=0.5u ng=2      ; gm/ID 16, 20 uA, 0.32 mS, sets the CM offset
+XM2   dump   vcm    tail  tail sg13_lv_pmos w=16u   l=0.5u ng=2      ; gm/ID 16, 20 uA, 0.32 mS
+XM5   cmc    vcasn  dcas  vss  sg13_lv_nmos w=10.6u l=1u   ng=2      ; two thirds of the OTA cascode
+XM3   dcas   cmc    vss   vss  sg13_lv_nmos w=6u    l=1u   ng=2      ; diode, two thirds of each OTA load
+XM4   dump   dump   vss   vss  sg13_lv_nmos w=6u    l=1u   ng=2      ; matches XM3
 
 .ends spuram_cmfb

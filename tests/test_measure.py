@@ -243,3 +243,13 @@ def test_power_counts_only_the_busy_interval():
     table["busy"][:] = 0.0
     with pytest.raises(measure.MeasureError):
         measure.average_power_mw(table, VDD)
+
+
+def test_middlebrook_recovers_a_known_loop():
+    # a loop T split at a point with source and load impedances Zs and Zl:
+    # Tv = T (1 + Zs/Zl) + Zs/Zl and Ti = T (1 + Zl/Zs) + Zl/Zs
+    loop = np.array([100.0, 3.0 - 4.0j, -0.5j])
+    for ratio in (0.2, 5.0):
+        voltage = loop * (1 + ratio) + ratio
+        current = loop * (1 + 1 / ratio) + 1 / ratio
+        assert measure.middlebrook(voltage, current) == pytest.approx(loop)

@@ -1,0 +1,12 @@
+.. 04-cm-offset.rst   output common mode 43 mV off
+
+Output common mode 43 mV off
+============================
+
+Cause: the 9 um first-stage loads and the 3 um CMFB diode differed in
+narrow-width threshold, and their drains sat at different voltages.
+
+Fix: the loads are three 3 um fingers, like the diode, and the diode is
+cascoded so both share one Vds. A residual of up to 30 mV remains at
+ss_cold (fast) and ff_hot (slow) from the trimmed tail against the nbias
+diode current; the startup rows show it.
