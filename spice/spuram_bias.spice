@@ -39,17 +39,18 @@ XCf    nbias vss        cap_cmim w=25u l=25u                 ; 1 pF, pole near 1
 * ----------------------------------------------------------------------------
 * Trimmed PMOS reference
 * ----------------------------------------------------------------------------
-* Sixteenths of 2 Iu are 0.25u fingers of the unit device, so base and trim
-* legs scale by finger count alone. The PMOS diode is two units and carries
-* 2 Iu (12 + trim)/16, Iu per unit at the nominal code.
-XMt    tbase nbias vss   vss  sg13_lv_nmos w=3u l=1u ng=12   ; base, 12/16 of 2 Iu
-XMt0   tleg0 nbias vss   vss  sg13_lv_nmos w=0.25u l=1u ng=1 ; trim0, 1/16
-XMt1   tleg1 nbias vss   vss  sg13_lv_nmos w=0.5u l=1u ng=2  ; trim1, 2/16
-XMt2   tleg2 nbias vss   vss  sg13_lv_nmos w=1u l=1u ng=4    ; trim2, 4/16
-XMu    pbias vdd   tbase vss  sg13_lv_nmos w=2u l=0.13u      ; always on, matches the trim switches
-XMu0   pbias trim0 tleg0 vss  sg13_lv_nmos w=2u l=0.13u      ; 20 mV drop at full current
-XMu1   pbias trim1 tleg1 vss  sg13_lv_nmos w=2u l=0.13u      ; 20 mV drop at full current
-XMu2   pbias trim2 tleg2 vss  sg13_lv_nmos w=2u l=0.13u      ; 20 mV drop at full current
-XMp    pbias pbias vdd   vdd  sg13_lv_pmos w=8u l=1u ng=2    ; two 4u/1u units, Iu each
+* The PMOS diode is four 4u/1u units and carries 4 Iu (12 + trim)/16, Iu per
+* unit at the nominal code. Base and trim2 legs are whole 2u units, so the
+* nominal code copies the reference diode exactly; trim0 and trim1 are
+* narrower and only move the off-nominal codes.
+XMt    tbase nbias vss   vss  sg13_lv_nmos w=6u l=1u ng=3    ; base, 3 Iu
+XMt0   tleg0 nbias vss   vss  sg13_lv_nmos w=0.5u l=1u       ; trim0, Iu/4
+XMt1   tleg1 nbias vss   vss  sg13_lv_nmos w=1u l=1u         ; trim1, Iu/2
+XMt2   tleg2 nbias vss   vss  sg13_lv_nmos w=2u l=1u         ; trim2, Iu
+XMu    pbias vdd   tbase vss  sg13_lv_nmos w=6u l=0.13u      ; always on, matches the trim switches
+XMu0   pbias trim0 tleg0 vss  sg13_lv_nmos w=2u l=0.13u      ; 10 mV drop
+XMu1   pbias trim1 tleg1 vss  sg13_lv_nmos w=2u l=0.13u      ; 10 mV drop
+XMu2   pbias trim2 tleg2 vss  sg13_lv_nmos w=2u l=0.13u      ; 10 mV drop
+XMp    pbias pbias vdd   vdd  sg13_lv_pmos w=16u l=1u ng=4   ; four 4u/1u units, Iu each
 
 .ends spuram_bias

@@ -23,8 +23,8 @@ XM1   xp     inp    tail  tail sg13_lv_pmos w=32u   l=0.5u ng=4      ; gm/ID 15,
 XM2   xn     inn    tail  tail sg13_lv_pmos w=32u   l=0.5u ng=4      ; gm/ID 15, 30 uA, 0.43 mS
 XM5   xn     vcasn  ln    vss  sg13_lv_nmos w=16u   l=1u             ; cascode, gm/ID 14
 XM6   xp     vcasn  lp    vss  sg13_lv_nmos w=16u   l=1u             ; cascode, gm/ID 14
-XM3   ln     cmc    vss   vss  sg13_lv_nmos w=9.3u  l=1u   ng=3      ; 1.55x the CMFB diode, tail/2 plus bleed
-XM4   lp     cmc    vss   vss  sg13_lv_nmos w=9.3u  l=1u   ng=3      ; 1.55x the CMFB diode, tail/2 plus bleed
+XM3   ln     cmc    vss   vss  sg13_lv_nmos w=9.6u  l=1u   ng=3      ; 1.6x the CMFB diode, tail/2 plus bleed
+XM4   lp     cmc    vss   vss  sg13_lv_nmos w=9.6u  l=1u   ng=3      ; 1.6x the CMFB diode, tail/2 plus bleed
 
 * Bleed currents lift the first-stage outputs once the CMFB has cut the loads,
 * which frees a stage stuck with both outputs at vdd.

@@ -1,0 +1,84 @@
+# spuram
+
+spuram is an analog line store for IHP SG13G2 image-sensor chips. It holds
+sixteen differential pixel samples between the column readout and the
+processor, and reads them back within 0.4% of full scale at 10 MS/s, or at
+2.5 MS/s with a quarter of the bias. The circuit is the offset-free
+sample-and-hold of the analog RAM of CNN vision processors (Carmona et al.,
+"A 0.5 um CMOS CNN Analog Random Access Memory Chip for Massive Image
+Processing", section 3.1), built fully differential in 1.2 V sg13_lv devices.
+Each cell's capacitor pair sits in the feedback loop of one shared OTA for
+both the write and the read, so the OTA offset and the capacitor value
+cancel.
+
+```
+ vinp/vinn --S_in--+-- bl_p/bl_n --+-- sel0 -- C0p/C0n -- bot0 --+
+                   |               +-- sel1 -- C1p/C1n -- bot1 --+-- sum_p/sum_n --+
+ voutp/voutn <-----+--- S_out -----+   ...     (16 cells)        |                 |
+        ^                                                         +-- S_fb --+      |
+        |                                                                    |      v
+        +---------------------- OTA outputs <------------------------------ OTA (two-stage Miller)
+                                 |  rhigh sense                              ^  tails, loads
+                                 +-----> CMFB amplifier ---> cm control -----+
+  ibias (10 uA), speed, trim[2:0] ---> bias mirror ---> OTA, CMFB
+  clk, rst_n, speed, write, read ---> access sequencer ---> fb, sin, sout, sel[15:0]
+```
+
+## 1 Results
+
+The figures below are from the schematic (transistors, kit resistors and
+capacitors, estimated wire loads) with the sequencer RTL in d_cosim, made by
+`signoff sim signoff/spuram.toml BENCH --corner tt` at typical (tt, 1.2 V,
+27 C). The whole set over the three corners is in
+[doc/datasheet.rst](doc/datasheet.rst), with the run that made it.
+
+| Row | Figure at tt | Limit |
+|---|---|---|
+| Read-back error, 10 MS/s (line_fast) | 0.22 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.20 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 2.4 mV | 8 mV |
+| Pedestal, mean plus three sigma of 30 samples | 0.83 mV | 6 mV |
+| Phase margin, differential loop, worst mode | 69.8 deg | 55 deg |
+| Phase margin, common-mode loop, worst mode | 67.3 deg | 55 deg |
+| Output common mode after start-up, worst mode | 6.7 mV | 10 mV |
+| Power at 10 MS/s | 0.56 mW | 1.2 mW |
+| Power at 2.5 MS/s | 0.17 mW | 0.4 mW |
+
+The rows not yet met, and the parts not built yet, are listed in
+[signoff/pending](signoff/pending), which CI prints.
+
+## 2 Commands
+
+The main job runs the line bench at typical and prints its error:
+
+    make line
+
+The tests, which CI runs (`.ci/run`), build everything, run the unit tests of
+the measurements and then the whole sign-off on every configuration in
+signoff/:
+
+    make check
+
+Both install what they need first (`tools/setup.sh`: Debian and PyPI
+packages). The chip image provides ngspice 45 with d_cosim, Icarus Verilog,
+the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, which no registry serves.
+
+## 3 Sign-off
+
+`signoff` is a tool the project needs: it runs the benches at every corner
+and holds each figure to the specification's limits, which are locked in
+signoff/spuram.limits.toml. Its last line is the verdict. Only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list.
+
+## 4 Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | the blocks: spuram_ota, spuram_cmfb, spuram_bias, spuram_row, and spuram_core above them |
+| rtl/ | spuram_sequencer.sv, the access sequencer |
+| benches/ | ngspice decks of every row, and the Python that measures them |
+| gmid/ | the gm/ID sweep and the script that makes its tables |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review table, run times and design notes |
+| tests/ | unit tests of the measurements, with their cases |
