@@ -28,21 +28,21 @@ cancel.
 
 The figures below are from the schematic (transistors, kit resistors and
 capacitors, estimated wire loads) with the sequencer RTL in d_cosim, made by
-`signoff sim signoff/spuram.toml BENCH --corner tt` at typical (tt, 1.2 V,
-27 C). The whole set over the three corners is in
-[doc/datasheet.rst](doc/datasheet.rst), with the run that made it.
+`signoff run signoff/spuram.toml` on 2026-12-19, and show typical (tt,
+1.2 V, 27 C). The same run at ss_cold and ff_hot is in section 5 of
+[doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| Read-back error, 10 MS/s (line_fast) | 0.22 % FS | 0.4 % FS |
-| Read-back error, 2.5 MS/s (line_slow) | 0.20 % FS | 0.4 % FS |
-| Worst cell of the DC pattern (pattern) | 2.4 mV | 8 mV |
-| Pedestal, mean plus three sigma of 30 samples | 0.83 mV | 6 mV |
+| Read-back error, 10 MS/s (line_fast) | 0.224 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.194 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 2.26 mV | 8 mV |
+| Pedestal, mean plus three sigma of 30 samples | 0.80 mV | 6 mV |
 | Phase margin, differential loop, worst mode | 69.8 deg | 55 deg |
-| Phase margin, common-mode loop, worst mode | 67.3 deg | 55 deg |
-| Output common mode after start-up, worst mode | 6.7 mV | 10 mV |
-| Power at 10 MS/s | 0.56 mW | 1.2 mW |
-| Power at 2.5 MS/s | 0.17 mW | 0.4 mW |
+| Phase margin, common-mode loop, worst mode | 66.2 deg | 55 deg |
+| Output common mode after start-up, worst mode | 1.0 mV | 10 mV |
+| Power at 10 MS/s | 0.61 mW | 1.2 mW |
+| Power at 2.5 MS/s | 0.19 mW | 0.4 mW |
 
 The rows not yet met, and the parts not built yet, are listed in
 [signoff/pending](signoff/pending), which CI prints.
