@@ -170,33 +170,33 @@ from an extracted layout or from the model, neither of which exists yet.
      - ff_hot
    * - RMS error at 10 MS/s (% FS)
      - 0.4
-     - 0.224
-     - 0.233
-     - 0.328
+     - 0.193
+     - 0.204
+     - 0.285
    * - RMS error at 2.5 MS/s (% FS)
      - 0.4
-     - 0.194
-     - 0.203
-     - 0.444 (missed)
+     - 0.167
+     - 0.180
+     - 0.367
    * - Worst cell of the DC pattern (mV)
      - 8
-     - 2.26
-     - 2.35
-     - 2.98
+     - 1.93
+     - 2.01
+     - 2.60
    * - Droop over 20 us (mV)
      - 4
-     - 0.002
-     - 0.035
-     - 1.72
+     - 0.022
+     - 0.021
+     - 1.12
    * - Differential phase margin, worst of write and read (deg), slow / fast
      - 55
-     - 69.8 / 79.3
-     - 70.3 / 79.2
-     - 66.2 / 73.2
+     - 70.2 / 80.0
+     - 70.8 / 80.2
+     - 66.6 / 73.8
    * - Common-mode phase margin, worst of write and read (deg), slow / fast
      - 55
-     - 66.2 / 73.2
-     - 71.0 / 78.3
+     - 66.2 / 73.3
+     - 71.0 / 78.1
      - 60.2 / 66.2
    * - Output common mode after start-up (mV), slow / fast
      - 10
@@ -205,9 +205,9 @@ from an extracted layout or from the model, neither of which exists yet.
      - 5.1 / 4.7
    * - First read-back after start-up (mV), slow / fast
      - 8
-     - 1.70 / 1.83
-     - 1.77 / 1.90
-     - 2.20 / 2.07
+     - 1.41 / 1.54
+     - 1.51 / 1.63
+     - 2.00 / 1.88
    * - Power at 10 MS/s (mW)
      - 1.2
      - 0.609
@@ -220,7 +220,7 @@ from an extracted layout or from the model, neither of which exists yet.
      - 
 
 The pedestal, mean plus and minus three sigma over 30 fixed-seed mismatch
-samples at tt, lies between -0.70 and +0.80 mV against a limit of 6 mV. The
+samples at tt, lies between -0.56 and +0.64 mV against a limit of 6 mV. The
 own rows of the project hold too: a select edge 2 ns late moves the stored
 value by less than 1 nV, and a start with both outputs and both summing
 nodes at vdd and ibias arriving after the supply recovers to the same common
@@ -236,8 +236,10 @@ one cell cancel the noise as a correlated double sample.
 ================
 
 The read-back of a line at 10 MS/s at tt is shown below. The error follows
-the sample with the opposite sign, a gain error of about -0.6% that
-dominates the error rows at every corner; its cause is not yet traced.
+the sample with the opposite sign, a gain error of about -0.4% that
+dominates the error rows at every corner. It comes from the select switch's
+charge moving the floating cell in hold, which the bottom-plate switch's
+junction carries into the sample (doc/notes, read-back gain error).
 
 .. image:: line_fast_tt.png
 

@@ -31,8 +31,8 @@ the runs named in section 2 of the datasheet.
      - Bottom-plate switch in each cell, opened after fb and before sel. The
        sample is held on the bottom plate at vcm.
      - line_fast, line_slow and pattern at every corner; pedestal_late
-       (sel0 falling 2 ns late, shift at most 0.2 mV). Benches run; rows
-       open as listed in signoff/pending.
+       (sel0 falling 2 ns late, shift at most 0.2 mV). All met on the
+       schematic at tt, ss_cold and ff_hot.
    * - R2
      - A one-tick read reset after a tick of open loop left 3 mV RMS of the
        previous level in the next read.
@@ -40,15 +40,15 @@ the runs named in section 2 of the datasheet.
      - Cell released and fb closed on one tick, fb's edge skewed last; at
        least two reset ticks and four settling ticks per read.
      - pattern, which reads full-scale levels of alternating sign back to
-       back. Sequencer keeps three reset ticks.
+       back; met at every corner. The sequencer keeps three reset ticks.
    * - R3
      - A minimum-width feedback switch put a 20 MHz pole into the write
        loop, 22 to 32 degrees of margin.
      - blocks row 5
      - Feedback switch of minimum length and the least width that holds
        55 degrees at ss_cold.
-     - loop, write configuration, both modes, every corner; pedestal
-       mismatch run for its charge.
+     - loop, write configuration, both modes, every corner (at least 66
+       degrees); pedestal mismatch run for its charge. Both met.
    * - R4
      - Idle cells loaded the summing node with 270 to 320 fF.
      - costs margin
@@ -72,7 +72,7 @@ the runs named in section 2 of the datasheet.
      - blocks row 4
      - Sample held at vcm behind the bottom-plate switch; the bench holds
        the bit line at the opposite full scale.
-     - droop at every corner.
+     - droop at every corner; 1.1 mV at ff_hot, met.
    * - R8
      - A resistor-defined bias raised the currents threefold at ff_hot and
        cut the gain to about 50 dB.
@@ -98,4 +98,4 @@ the runs named in section 2 of the datasheet.
      - A bleed of Iu/10 into each first-stage output, which wins once the
        CMFB has cut the loads and turns the second stage on.
      - startup_late: supply up first, outputs and summing nodes at vdd,
-       ibias late, both modes, every corner.
+       ibias late, both modes, every corner; met.

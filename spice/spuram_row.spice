@@ -46,8 +46,8 @@ XCn1    topn  botn  cap_cmim      w=8.11u  l=8.11u
 XCn2    topn  botn  cap_cmim      w=8.11u  l=8.11u
 
 * bottom-plate switches
-XMbp    sump  bot   botp  vss   sg13_lv_nmos  w=4.5u   l=0.3u   ng=2        ; 0.8 kohm at vcm, ss_cold, NMOS alone
-XMbn    sumn  bot   botn  vss   sg13_lv_nmos  w=4.5u   l=0.3u   ng=2
+XMbp    sump  bot   botp  vss   sg13_lv_nmos  w=3u     l=0.3u   ng=2        ; 1.25 kohm at vcm, ss_cold; its junction sets the gain error
+XMbn    sumn  bot   botn  vss   sg13_lv_nmos  w=3u     l=0.3u   ng=2
 
 .ends spuram_cell
 

@@ -7,6 +7,5 @@ Cause: the 9 um first-stage loads and the 3 um CMFB diode differed in
 narrow-width threshold, and their drains sat at different voltages.
 
 Fix: the loads are three 3 um fingers, like the diode, and the diode is
-cascoded so both share one Vds. A residual of up to 30 mV remains at
-ss_cold (fast) and ff_hot (slow) from the trimmed tail against the nbias
-diode current; the startup rows show it.
+cascoded so both share one Vds. The rest of the offset came from the bias
+block and the error amplifier's low gain (note 14).

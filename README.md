@@ -34,17 +34,18 @@ capacitors, estimated wire loads) with the sequencer RTL in d_cosim, made by
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| Read-back error, 10 MS/s (line_fast) | 0.224 % FS | 0.4 % FS |
-| Read-back error, 2.5 MS/s (line_slow) | 0.194 % FS | 0.4 % FS |
-| Worst cell of the DC pattern (pattern) | 2.26 mV | 8 mV |
-| Pedestal, mean plus three sigma of 30 samples | 0.80 mV | 6 mV |
-| Phase margin, differential loop, worst mode | 69.8 deg | 55 deg |
+| Read-back error, 10 MS/s (line_fast) | 0.193 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.167 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 1.93 mV | 8 mV |
+| Pedestal, mean plus three sigma of 30 samples | 0.64 mV | 6 mV |
+| Phase margin, differential loop, worst mode | 70.2 deg | 55 deg |
 | Phase margin, common-mode loop, worst mode | 66.2 deg | 55 deg |
 | Output common mode after start-up, worst mode | 1.0 mV | 10 mV |
 | Power at 10 MS/s | 0.61 mW | 1.2 mW |
 | Power at 2.5 MS/s | 0.19 mW | 0.4 mW |
 
-The rows not yet met, and the parts not built yet, are listed in
+Every row of the specification that has its bench is met at tt, ss_cold
+and ff_hot in that run. The parts not built yet are listed in
 [signoff/pending](signoff/pending), which CI prints.
 
 ## 2 Commands
