@@ -16,7 +16,7 @@ XMd2p   d2    d1    vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.55u  ng=1
 * bottom-plate driver
 XMb1n   d2b   d2    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 XMb1p   d2b   d2    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XMb2n   bot   d2b   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1        ; two 4.5 um gates, edge near 0.1 ns
+XMb2n   bot   d2b   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1        ; two 3 um gates, edge near 0.1 ns
 XMb2p   bot   d2b   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
 * select delay, one more unit
@@ -54,6 +54,8 @@ XMbn    sumn  bot   botn  vss   sg13_lv_nmos  w=3u     l=0.3u   ng=2
 * ----------------------------------------------------------------------------
 * row
 * ----------------------------------------------------------------------------
+* The bit lines are pins so that the level above can hold their estimated
+* wire load until the row is drawn and extracted.
 .subckt spuram_row vdd vss inp inn outp outn sump sumn blp bln fb sin sout
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 
