@@ -55,7 +55,7 @@ about 520 PSP devices and costs about 20 ms of CPU per time point.
 of wall time and 74 min 22 s of CPU on 8 cores (2026-12-19), and the whole
 of .ci/run on a clean clone with an empty HOME took 13 min 5 s. On 2 cores
 the simulations need about 38 minutes, within the 200 CPU minutes that
-the plan allows and the 120 minutes of CI. No planted fault is run yet, so
+the budget allows and the 120 minutes of CI. No planted fault is run yet, so
 the fault reruns are not in these figures.
 
 3 Where the time goes

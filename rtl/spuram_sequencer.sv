@@ -29,22 +29,22 @@ module spuram_sequencer (
     // ------------------------------------------------------------------------
     logic       reading;
     logic       fast;
-    logic       lead;
+    logic       lead_in;
     logic [3:0] slot;
     logic [4:0] tick;
 
     logic       busy_next;
     logic       reading_next;
     logic       fast_next;
-    logic       lead_next;
+    logic       lead_in_next;
     logic [3:0] slot_next;
     logic [4:0] tick_next;
 
-    logic       lead_end;
+    logic       lead_in_end;
     logic       slot_end;
 
-    assign lead_end = fast ? 1'b1 : (tick[1:0] == 2'd3);
-    assign slot_end = fast ? (tick[2:0] == 3'd7) : (tick == 5'd31);
+    assign lead_in_end = fast ? 1'b1 : (tick[1:0] == 2'd3);
+    assign slot_end    = fast ? (tick[2:0] == 3'd7) : (tick == 5'd31);
 
     // Write wins when both requests are high in idle. Requests are levels,
     // and one sampled while busy is dropped, so a held request starts its
@@ -53,7 +53,7 @@ module spuram_sequencer (
         busy_next    = busy;
         reading_next = reading;
         fast_next    = fast;
-        lead_next    = lead;
+        lead_in_next = lead_in;
         slot_next    = slot;
         tick_next    = tick;
 
@@ -62,14 +62,14 @@ module spuram_sequencer (
                 busy_next    = 1'b1;
                 reading_next = !write;
                 fast_next    = speed;
-                lead_next    = !write;
+                lead_in_next = !write;
                 slot_next    = 4'd0;
                 tick_next    = 5'd0;
             end
-        end else if (lead) begin
+        end else if (lead_in) begin
             tick_next = tick + 5'd1;
-            if (lead_end) begin
-                lead_next = 1'b0;
+            if (lead_in_end) begin
+                lead_in_next = 1'b0;
                 tick_next = 5'd0;
             end
         end else if (slot_end) begin
@@ -117,12 +117,12 @@ module spuram_sequencer (
             fb_next = (position_next != WRITE_RELEASE);
         end else if (busy_next) begin
             sin_next = 1'b0;
-            if (!lead_next && position_next < READ_RELEASE) begin
+            if (!lead_in_next && position_next < READ_RELEASE) begin
                 sel_next  = cell_next;
                 sout_next = 1'b1;
                 fb_next   = 1'b0;
             end
-            valid_next = !lead_next && (position_next == READ_VALID);
+            valid_next = !lead_in_next && (position_next == READ_VALID);
         end
     end
 
@@ -136,7 +136,7 @@ module spuram_sequencer (
             busy    <= 1'b0;
             reading <= 1'b0;
             fast    <= 1'b0;
-            lead    <= 1'b0;
+            lead_in <= 1'b0;
             slot    <= 4'd0;
             tick    <= 5'd0;
             fb      <= 1'b1;
@@ -148,7 +148,7 @@ module spuram_sequencer (
             busy    <= busy_next;
             reading <= reading_next;
             fast    <= fast_next;
-            lead    <= lead_next;
+            lead_in <= lead_in_next;
             slot    <= slot_next;
             tick    <= tick_next;
             fb      <= fb_next;

@@ -16,7 +16,7 @@ Fix, in part: the bottom-plate switches are 3 um instead of 4.5 um, which
 brought line_slow at ff_hot to 0.37 % FS and line_fast at tt from 0.22 to
 0.19 % FS (signoff run, schematic), with every error row met at the three
 corners. R_bot rises to about 1.25 kohm at
-ss_cold, over the plan's 1 kohm. Swapping the switch's drain and source
+ss_cold, over the 1 kohm switch target. Swapping the switch's drain and source
 changed nothing. A fuller fix would hold the top plate's jump down, with
 capacitance of its own or dummy switches, or take it out of the bottom
 plate's parasitic; both are still to be tried.
