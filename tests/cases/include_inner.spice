@@ -1,0 +1,2 @@
+* inner
+Va a 0 $ROOT

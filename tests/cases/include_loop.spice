@@ -1,0 +1,2 @@
+* loops on itself
+.include $ROOT/tests/cases/include_loop.spice
