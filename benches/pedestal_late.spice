@@ -44,19 +44,5 @@ Vrd    read    0  PWL(0 0 {r1 - 10n} 0 {r1 - 9.95n} {vdd} {r1 + 5n} {vdd} {r1 + 
 
 .tran 0.1n {tstop} 0 5n uic
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.xrow.fbn) v(sin) v(valid)
-run
-let vinp   = v(vinp)
-let vinn   = v(vinn)
-let voutp  = v(voutp)
-let voutn  = v(voutn)
-let fbgate = v(xdut.xrow.fbn)
-let sin    = v(sin)
-let valid  = v(valid)
-wrdata line.txt vinp vinn voutp voutn fbgate sin valid
-.endc
+.include $ROOT/benches/record.spice
 .end

@@ -119,7 +119,8 @@ output with a 0.5 pF cap_cmim.
 A slot is eight ticks of 12.5 ns at 10 MS/s and thirty-two at 2.5 MS/s,
 where every position below is multiplied by four. The row's drivers add the
 order fb opens, bot moves, sel and sout move, fb closes, in steps of at
-least 0.36 ns at every corner. Every switch line leaves a flip-flop of the
+least 0.36 ns at every corner (a row-level deck of the drivers, schematic,
+tt, ss_cold and ff_hot). Every switch line leaves a flip-flop of the
 sequencer with no logic after it.
 
 .. list-table::

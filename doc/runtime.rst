@@ -11,7 +11,9 @@ spuram bench run time
 
 The CPU time of each bench at tt is given in the following table, taken with
 ``time signoff sim signoff/spuram.toml BENCH --corner tt`` on the 8-core
-development machine on 2026-12-19, one ngspice thread per run. The store has
+development machine on 2026-12-19, one ngspice thread per run, before the
+last changes to the bias block and the bottom-plate switches, which move
+no bench's length. The store has
 about 520 PSP devices and costs about 20 ms of CPU per time point.
 
 .. list-table::

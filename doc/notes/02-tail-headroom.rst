@@ -9,3 +9,5 @@ instead of 60 uA in triode.
 
 Fix: the input pair bulks are tied to the tail node, which gives back about
 60 mV of tail headroom. The CMFB pair has the same connection.
+
+Figures: operating point of the OTA in a block-level deck, schematic, tt.

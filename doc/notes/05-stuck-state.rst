@@ -12,3 +12,7 @@ Fix: a PMOS bleed of Iu/10 into each first-stage output. Once the CMFB has
 cut the loads the bleed lifts the first-stage outputs, the second stage
 turns on and pulls the outputs down, and the loop recovers. The
 startup_late bench starts from this state at every corner and mode.
+
+Figures: block-level transient of the OTA with its CMFB from outputs at
+vdd, schematic, every corner; in the store, the startup_late rows of
+signoff run (datasheet section 5).

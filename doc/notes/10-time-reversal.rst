@@ -11,3 +11,5 @@ the solver then stepped back.
 Fix: the gated digital clock goes out through a dac_bridge and back in
 through the adc_bridge, so d_cosim sees its edges only at accepted analog
 time points. All 30 pedestal runs then completed.
+
+Figures: signoff sim signoff/spuram.toml pedestal --corner tt, schematic.

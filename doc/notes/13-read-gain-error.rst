@@ -20,3 +20,7 @@ ss_cold, over the 1 kohm switch target. Swapping the switch's drain and source
 changed nothing. A fuller fix would hold the top plate's jump down, with
 capacitance of its own or dummy switches, or take it out of the bottom
 plate's parasitic; both are still to be tried.
+
+Figures: the 90 mV jump and the 3% share come from the startup bench at tt
+with the cell's plates probed (signoff sim, schematic); the line figures
+from signoff run, schematic.

@@ -20,3 +20,6 @@ Fix, in three recorded steps, each checked with the startup bench:
 3. OTA loads at 1.6 times the CMFB diode (3.2 um fingers), so that the
    nominal point carries tail/2 plus the bleed: at most 5.1 mV at every
    corner and mode.
+
+Figures: signoff run for the first set and signoff sim of the startup
+bench at each step, schematic.
