@@ -12,7 +12,6 @@
 * Timing
 * ----------------------------------------------------------------------------
 .param tick      = 12.5n
-.param sel0_late = 0
 .param e0        = 1.5u
 .param cut1      = {e0 + 17*tick}
 .param r1        = {e0 + 20*tick}

@@ -14,7 +14,6 @@
 * held through the write burst is taken at the first idle edge after it,
 * one tick past its end.
 .param tick     = 12.5n
-.param sel0_late = 0
 .param e0       = {1u + m*0.5u}
 .param read0    = {e0 + (128*m + 1)*tick}
 .param line_end = {read0 + 129*m*tick}

@@ -93,32 +93,64 @@ def value_at(time, signal, instants):
 # Read-back error
 # ----------------------------------------------------------------------------
 
-def sample_instants(table, vdd, cells):
+def sample_instants(table, vdd, cells, reads=None):
     """Write instants are the opening edges of the feedback switch while the
     input switch is closed; read instants are the falling edges of valid."""
+    reads_expected = cells if reads is None else reads
     time = table["time"]
     level = vdd / 2
     fb_open = crossings(time, table["fbgate"], level, rising=False)
     sin_closed = value_at(time, table["sin"], fb_open) > level
     writes = fb_open[sin_closed]
-    reads = crossings(time, table["valid"], level, rising=False)
+    read_instants = crossings(time, table["valid"], level, rising=False)
     if len(writes) != cells:
         raise MeasureError(f"{len(writes)} write samples, expected {cells}")
-    if len(reads) != cells:
-        raise MeasureError(f"{len(reads)} read samples, expected {cells}")
-    if not np.all(reads > writes[-1]):
+    if len(read_instants) != reads_expected:
+        raise MeasureError(f"{len(read_instants)} read samples, expected {reads_expected}")
+    if not np.all(read_instants > writes[-1]):
         raise MeasureError("a read sample precedes the last write")
-    return writes, reads
+    return writes, read_instants
+
+
+def readbacks(table, vdd, cells, reads=None):
+    """Differential input at the pins when the feedback switch opened for
+    each cell, and differential output at each read, in volts."""
+    writes, read_instants = sample_instants(table, vdd, cells, reads)
+    time = table["time"]
+    vin = value_at(time, table["vinp"] - table["vinn"], writes)
+    vout = value_at(time, table["voutp"] - table["voutn"], read_instants)
+    return vin, vout
 
 
 def readback_errors_mv(table, vdd, cells=CELLS):
-    """Differential output at each read minus differential input at the
-    pins when the feedback switch opened for that cell, in mV."""
-    writes, reads = sample_instants(table, vdd, cells)
-    time = table["time"]
-    vin = value_at(time, table["vinp"] - table["vinn"], writes)
-    vout = value_at(time, table["voutp"] - table["voutn"], reads)
+    """Output at each read minus input at its write, in mV."""
+    vin, vout = readbacks(table, vdd, cells)
     return 1e3 * (vout - vin)
+
+
+def line_fit(vin, vout):
+    """Straight line through the read-backs against their inputs: gain
+    error in % and offset in mV."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.size < 3 or vin.size != vout.size:
+        raise MeasureError("too few read-backs for a straight-line fit")
+    if np.ptp(vin) < 0.1:
+        raise MeasureError("inputs span too little for a straight-line fit")
+    slope, intercept = np.polyfit(vin, vout, 1)
+    return 100.0 * (slope - 1.0), 1e3 * intercept
+
+
+def loss_per_read_pct(written, reads_v):
+    """Largest change of one cell's read-back from one read to the next, in
+    % of the written value, positive where the value shrinks."""
+    reads_v = np.asarray(reads_v, dtype=float)
+    if reads_v.size < 2:
+        raise MeasureError("a loss per read needs two reads or more")
+    if abs(written) < 0.1:
+        raise MeasureError("written value too small for a loss per read")
+    losses = -np.diff(reads_v) * np.sign(written) / abs(written) * 100.0
+    return float(losses[np.argmax(np.abs(losses))])
 
 
 def rms_error_pct(errors_mv, noise_mv):
@@ -211,7 +243,13 @@ def bench_line(folder, vdd):
 
 def bench_pattern(folder, vdd):
     table = read_table(os.path.join(folder, "line.txt"))
-    return {"max_error_mv": worst_error_mv(readback_errors_mv(table, vdd))}
+    vin, vout = readbacks(table, vdd, CELLS)
+    gain_error, offset = line_fit(vin, vout)
+    return {
+        "max_error_mv": worst_error_mv(1e3 * (vout - vin)),
+        "gain_error_pct": gain_error,
+        "offset_mv": offset,
+    }
 
 
 def bench_single(folder, vdd, cells):
@@ -220,13 +258,23 @@ def bench_single(folder, vdd, cells):
 
 
 def bench_pedestal(folder, vdd):
-    return {"pedestal_mv": float(bench_single(folder, vdd, 1)[0])}
+    """Cells 0 to 2 hold 0, +375 and -375 mV."""
+    errors = bench_single(folder, vdd, 3)
+    return {
+        "pedestal_mv": float(errors[0]),
+        "pedestal_high_mv": float(errors[1]),
+        "pedestal_low_mv": float(errors[2]),
+    }
 
 
-def bench_pedestal_late(folder, vdd):
-    """Cell 0, whose select edge is late, against cell 1 beside it."""
-    errors = bench_single(folder, vdd, 2)
-    return {"sel_late_shift_mv": abs(float(errors[0] - errors[1]))}
+def bench_reread(folder, vdd):
+    """One cell written once and read three times."""
+    table = read_table(os.path.join(folder, "line.txt"))
+    vin, vout = readbacks(table, vdd, 1, reads=3)
+    return {
+        "loss_per_read_pct": loss_per_read_pct(vin[0], vout),
+        "first_read_error_mv": 1e3 * float(vout[0] - vin[0]),
+    }
 
 
 def bench_droop(folder, vdd):
@@ -278,8 +326,9 @@ def bench_loop(folder, vdd):
     return figures
 
 
-def bench_startup(folder, vdd):
-    """The deck prints the common-mode figure; this adds the first access."""
+def bench_one_cell(folder, vdd):
+    """Read-back error of cell 0. The start-up decks print the common-mode
+    figure themselves."""
     return {"readback_error_mv": abs(float(bench_single(folder, vdd, 1)[0]))}
 
 
@@ -287,10 +336,11 @@ BENCHES = {
     "line": bench_line,
     "pattern": bench_pattern,
     "pedestal": bench_pedestal,
-    "pedestal_late": bench_pedestal_late,
+    "single_high": bench_one_cell,
+    "reread": bench_reread,
     "droop": bench_droop,
     "loop": bench_loop,
-    "startup": bench_startup,
+    "startup": bench_one_cell,
 }
 
 

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
-* pedestal.spice   0 V differential written into cell 0 and read back
+* pedestal.spice   0, +375 and -375 mV written into cells 0 to 2
 * ----------------------------------------------------------------------------
 .param e0          = 1.5u
 .param m           = 1
-.param sel0_late   = 0
+.param cells       = 3
+.param reads       = 1
 .param t_cm        = {e0 - 10n}
 .param rst_release = 5n
 
@@ -12,8 +13,17 @@ Iib    vdd     ibias  10u
 Rib    vdd     ibias  10meg
 Vcm    vcmsrc  0  0.45
 Vspeed speed   0  {vdd}
-Vsrcp  srcp    0  0.45
-Vsrcn  srcn    0  0.45
+
+* ----------------------------------------------------------------------------
+* Levels
+* ----------------------------------------------------------------------------
+* Each level is applied one tick after the previous cell is released.
+Vsrcp  srcp    0  PWL(0 0.45
++                     {e0 +  7*12.5n + 2n} 0.45    {e0 +  7*12.5n + 3n} 0.6375
++                     {e0 + 15*12.5n + 2n} 0.6375  {e0 + 15*12.5n + 3n} 0.2625)
+Vsrcn  srcn    0  PWL(0 0.45
++                     {e0 +  7*12.5n + 2n} 0.45    {e0 +  7*12.5n + 3n} 0.2625
++                     {e0 + 15*12.5n + 2n} 0.2625  {e0 + 15*12.5n + 3n} 0.6375)
 
 .include $ROOT/benches/single.spice
 .tran 0.1n {tstop} 0 5n uic

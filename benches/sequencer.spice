@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------
 * sequencer.spice   access sequencer in d_cosim with its bridges
 * ----------------------------------------------------------------------------
-* The deck provides clken, rst_n, speed, write and read, and sel0_late, a
-* delay of sel0's falling edge (0 but in the pedestal variant). The 80 MHz
+* The deck provides clken, rst_n, speed, write and read. The 80 MHz
 * clock rises at whole multiples of 12.5 ns while clken is high, and clken
 * must move only while the clock is low. It is gated as logic, so a stopped
 * clock costs the analog solver nothing, and it reaches d_cosim through a
@@ -27,13 +26,10 @@ Aseq     [seq_clk seq_rst_n seq_speed seq_write seq_read]
 +         seq_busy seq_valid]                                                 seq_logic
 Aseq_out [seq_fb seq_sin seq_sout
 +         seq_sel15 seq_sel14 seq_sel13 seq_sel12 seq_sel11 seq_sel10 seq_sel9 seq_sel8
-+         seq_sel7  seq_sel6  seq_sel5  seq_sel4  seq_sel3  seq_sel2  seq_sel1 seq_sel0d
++         seq_sel7  seq_sel6  seq_sel5  seq_sel4  seq_sel3  seq_sel2  seq_sel1 seq_sel0
 +         seq_busy seq_valid]
 +        [fb sin sout sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 +         sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 busy valid]                  seq_dac
-
-Aseq_late seq_sel0 seq_sel0d seq_late
-.model seq_late  d_buffer   rise_delay=1p     fall_delay={1p + sel0_late}
 
 .model seq_clock d_osc      cntl_array=[0 1] freq_array=[80e6 80e6] duty_cycle=0.5
 +                init_phase=180    rise_delay=1p     fall_delay=1p

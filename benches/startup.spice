@@ -6,8 +6,9 @@
 * written and read from 15 us.
 .param e0          = 15u
 .param m           = {4 - 3*speed}
-.param sel0_late   = 0
 .param t_cm        = 14u
+.param cells       = 1
+.param reads       = 1
 .param rst_release = 12u
 
 Vdd    vdd     0  PWL(0 0 10u {vdd})

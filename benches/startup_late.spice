@@ -7,8 +7,9 @@
 * 7 us, and cell 0 is written and read from 8 us.
 .param e0          = 8u
 .param m           = {4 - 3*speed}
-.param sel0_late   = 0
 .param t_cm        = 7u
+.param cells       = 1
+.param reads       = 1
 .param rst_release = 5u
 
 Vdd    vdd     0  {vdd}

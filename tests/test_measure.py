@@ -253,3 +253,94 @@ def test_middlebrook_recovers_a_known_loop():
         voltage = loop * (1 + ratio) + ratio
         current = loop * (1 + 1 / ratio) + 1 / ratio
         assert measure.middlebrook(voltage, current) == pytest.approx(loop)
+
+
+# ----------------------------------------------------------------------------
+# Straight-line fit, pedestal levels and repeated reads
+# ----------------------------------------------------------------------------
+
+def test_line_fit_known_gain_and_offset_either_sign():
+    vin = np.linspace(-0.375, 0.375, 16)
+    gain, offset = measure.line_fit(vin, 0.995 * vin + 2e-3)
+    assert gain == pytest.approx(-0.5, abs=1e-9)
+    assert offset == pytest.approx(2.0, abs=1e-9)
+    gain, offset = measure.line_fit(vin, 1.005 * vin - 1e-3)
+    assert gain == pytest.approx(0.5, abs=1e-9)
+    assert offset == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_line_fit_needs_a_span():
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([0.1, 0.1, 0.1], [0.1, 0.1, 0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([-0.3, 0.3], [-0.3, 0.3])
+
+
+def test_pattern_bench_fit_from_the_waveforms(tmp_path):
+    write_table(tmp_path / "line.txt", synthetic_line([1.0] * 16))
+    figures = measure.bench_pattern(str(tmp_path), VDD)
+    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.02)
+    assert figures["max_error_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_pedestal_levels_keep_their_cells(tmp_path):
+    write_table(tmp_path / "line.txt", synthetic_line([0.5, -1.0, 2.0]))
+    figures = measure.bench_pedestal(str(tmp_path), VDD)
+    assert figures["pedestal_mv"] == pytest.approx(0.5, abs=0.05)
+    assert figures["pedestal_high_mv"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["pedestal_low_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_loss_per_read_known_answer_and_sign():
+    assert measure.loss_per_read_pct(0.375, [0.3735, 0.3720, 0.3705]) == pytest.approx(0.4)
+    assert measure.loss_per_read_pct(-0.375, [-0.3735, -0.3720, -0.3705]) == pytest.approx(0.4)
+    assert measure.loss_per_read_pct(0.375, [0.3720, 0.3735]) == pytest.approx(-0.4)
+
+
+def test_loss_per_read_worst_either_order():
+    reads = [0.375, 0.375 - 0.000375, 0.375 + 0.000750]
+    assert measure.loss_per_read_pct(0.375, reads) == pytest.approx(-0.3)
+    reads = [0.375, 0.375 + 0.001125, 0.375 + 0.000750]
+    assert measure.loss_per_read_pct(0.375, reads) == pytest.approx(-0.3)
+
+
+def test_loss_per_read_needs_reads_and_a_value():
+    with pytest.raises(measure.MeasureError):
+        measure.loss_per_read_pct(0.375, [0.375])
+    with pytest.raises(measure.MeasureError):
+        measure.loss_per_read_pct(0.01, [0.01, 0.009])
+
+
+def synthetic_reread(read_levels, level=0.375, tick=12.5e-9):
+    """One write of a DC level, then one read slot for each entry of
+    read_levels, which gives the output held during that read."""
+    step = 0.1e-9
+    time = np.arange(0.0, (12 + 13 * len(read_levels)) * tick, step)
+    fbgate = np.full_like(time, VDD)
+    fbgate[(time >= 6 * tick) & (time < 7 * tick)] = 0.0
+    sin = np.where(time < 9 * tick, VDD, 0.0)
+    valid = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for index, output in enumerate(read_levels):
+        slot = (12 + 13 * index) * tick
+        fbgate[(time >= slot) & (time < slot + 5 * tick)] = 0.0
+        valid[(time >= slot + 4 * tick) & (time < slot + 5 * tick)] = VDD
+        vout[(time >= slot) & (time < slot + 5 * tick + step)] = output
+    vin = np.full_like(time, level)
+    return {"time": time, "vinp": 0.45 + vin / 2, "vinn": 0.45 - vin / 2,
+            "voutp": 0.45 + vout / 2, "voutn": 0.45 - vout / 2,
+            "fbgate": fbgate, "sin": sin, "valid": valid}
+
+
+def test_reread_bench_from_the_waveforms(tmp_path):
+    write_table(tmp_path / "line.txt", synthetic_reread([0.3735, 0.3720, 0.3705]))
+    figures = measure.bench_reread(str(tmp_path), VDD)
+    assert figures["loss_per_read_pct"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["first_read_error_mv"] == pytest.approx(-1.5, abs=1e-3)
+
+
+def test_reread_bench_needs_three_reads(tmp_path):
+    write_table(tmp_path / "line.txt", synthetic_reread([0.3735, 0.3720]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_reread(str(tmp_path), VDD)
