@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/spuram.toml
 BUILD   := build
 
-.PHONY: all setup gmid test line signoff check clean
+.PHONY: all setup gmid test line signoff check corners mismatch clean
 
 all: $(BUILD)/spuram_sequencer.vvp gmid
 
@@ -45,6 +45,32 @@ signoff: all
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: setup test signoff
+
+# ----------------------------------------------------------------------------
+# Recorded sweeps, outside CI
+# ----------------------------------------------------------------------------
+# Each corner is one signoff sim run of its own, so its table keeps its
+# figures apart. SWEEP_JOBS runs of SWEEP_CORES cores each go at once.
+SWEEP_JOBS   ?= 4
+SWEEP_CORES  ?= 2
+SWEEP_BENCH  := line_fast line_slow pattern startup_late
+CROSSED      := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
+                fs_low_cold fs_low_hot fs_high_cold fs_high_hot \
+                ss_low_hot ff_low_cold ss_cold_passives_bcs ff_hot_passives_wcs
+
+corners: all
+	rm -rf $(BUILD)/corners
+	printf '%s\n' $(CROSSED) | xargs -P $(SWEEP_JOBS) -I{} sh -c \
+	    'signoff sim signoff/sweeps/crossed.toml $(SWEEP_BENCH) --corner {} \
+	     -j $(SWEEP_CORES) --out $(BUILD)/corners/{} > $(BUILD)/corners-{}.log 2>&1 || true'
+	$(PYTHON) tools/sweep_table.py "Crossed corners" "make corners" \
+	    $(BUILD)/corners doc/corners.rst $(CROSSED)
+
+mismatch: all
+	signoff sim signoff/sweeps/mismatch.toml line_fast startup --corner tt \
+	    -j $$(nproc) --out $(BUILD)/mismatch/tt > $(BUILD)/mismatch.log 2>&1 || true
+	$(PYTHON) tools/sweep_table.py "Mismatch" "make mismatch" \
+	    $(BUILD)/mismatch doc/mismatch.rst tt
 
 clean:
 	rm -rf $(BUILD)
