@@ -10,7 +10,9 @@ spuram design review table
 ==========
 
 The plan was reviewed before design by reviewers who had no part in it, and
-a second reading of the plan added two cases (D1 and D2). Each finding is
+a second reading of the plan added two cases (D1 and D2). The first store
+was reviewed once it ran at every locked corner (V1 to V3), and the repairs
+were reviewed once more before they were made (W1 to W5). Each finding is
 listed below with its failing case, severity, fix and the test or run that
 covers it. Status gives the state of that cover in the current tree, from
 the runs named in section 2 of the datasheet.
@@ -30,9 +32,9 @@ the runs named in section 2 of the datasheet.
      - blocks rows 1, 2
      - Bottom-plate switch in each cell, opened after fb and before sel. The
        sample is held on the bottom plate at vcm.
-     - line_fast, line_slow and pattern at every corner; pedestal_late
-       (sel0 falling 2 ns late, shift at most 0.2 mV). All met on the
-       schematic at tt, ss_cold and ff_hot.
+     - line_fast, line_slow and pattern at every corner, and single_high
+       (one cell at +375 mV, read-back error at most 1.5 mV), which the
+       planted fault with the cell's chains exchanged must fail.
    * - R2
      - A one-tick read reset after a tick of open loop left 3 mV RMS of the
        previous level in the next read.
@@ -99,3 +101,70 @@ the runs named in section 2 of the datasheet.
        CMFB has cut the loads and turns the second stage on.
      - startup_late: supply up first, outputs and summing nodes at vdd,
        ibias late, both modes, every corner; met.
+   * - V1
+     - The read loop had 48 to 50 dB of DC gain at tt and ss_cold and 43 dB
+       at ff_hot, because the input pair's Cgd, multiplied by the
+       first-stage gain, loaded the summing node. The read-back carried a
+       gain error of -0.52 % at tt, and each read took 0.37 % of the value
+       with it.
+     - blocks rows 1, 2
+     - PMOS cascodes on the input pair's drains. Read-loop DC gain of at
+       least 60 dB at every corner and mode.
+     - loop prints the read DC gain and the summing nodes' common mode;
+       pattern fits a straight line (gain error within 0.15 %); reread
+       (change per read within 0.1 %).
+   * - V2
+     - pedestal_late wrote 0 V into a symmetric circuit, so its figure was
+       zero whatever the order of bot and sel, and a late sel pin released
+       the whole cell later in the right order.
+     - blocks R1's proof
+     - A single-cell bench at +375 mV with a row of the project's own on its
+       read-back error.
+     - single_high at every corner, and the planted circuit fault that
+       makes the cell's select chain shorter than its bottom-plate chain.
+   * - V3
+     - The pedestal was taken only at 0 V, where it is zero by symmetry.
+     - costs row 3
+     - Cells at -375, 0 and +375 mV in one run; the 0 V cell keeps the
+       specification's row and the other two have rows of the project's
+       own with the same limit and statistic.
+     - pedestal over 30 fixed-seed samples at tt.
+   * - W1
+     - Without a cascode the read loop gain tends to A2 C / Cgd as the
+       first-stage gain grows, about 51 dB at tt.
+     - blocks V1
+     - PMOS cascodes on the input pair's drains, gate near 0.15 to 0.2 V.
+     - loop at every corner and mode.
+   * - W2
+     - A per-sample worst of three levels takes either sign, so its sigma
+       fails the 6 mV limit though the true worst is about 2.6 mV.
+     - blocks row 3
+     - One fixed cell per figure, each with its own row.
+     - pedestal, pedestal_high and pedestal_low.
+   * - W3
+     - At ss_cold the capacitor is 220 fF and the 3 um bottom-plate
+       switches are about 1.25 kohm, so tau is about 0.70 ns against
+       0.62 ns, and a step at vcm measures the switches where they conduct
+       best.
+     - costs margin
+     - Bottom-plate switches back to their tracking width; tau measured at
+       0.6 to 0.65 V per side.
+     - row_track on the drawn row, at every corner, at most 0.62 ns.
+   * - W4
+     - A late sel pin delays bot and sel together, a schematic-only patch
+       breaks LVS once the row is drawn, and a probed inner net is lost
+       under a layout fault unless it is labelled.
+     - blocks a planted fault
+     - The fault is caught on single_high's absolute figure, patches the
+       schematic and the layout script together, and every probed inner
+       net is labelled in the row's top cell.
+     - the planted circuit fault in signoff/spuram.toml.
+   * - W5
+     - The agreement row cannot see a parameter fault, because the model
+       follows the faulted circuit, and sel released in the tick in which
+       fb closes is the design itself.
+     - blocks two planted faults
+     - A circuit slip that lowers an extracted model parameter, with its own
+       row, and a logic slip that breaks invariant 1 or 4.
+     - not built yet, listed in signoff/pending with the model and the
+       sequencer's bench.
