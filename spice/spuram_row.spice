@@ -46,8 +46,8 @@ XCn1    topn  botn  cap_cmim      w=8.11u  l=8.11u
 XCn2    topn  botn  cap_cmim      w=8.11u  l=8.11u
 
 * bottom-plate switches
-XMbp    sump  bot   botp  vss   sg13_lv_nmos  w=3u     l=0.3u   ng=2        ; 1.25 kohm at vcm, ss_cold; its junction sets the gain error
-XMbn    sumn  bot   botn  vss   sg13_lv_nmos  w=3u     l=0.3u   ng=2
+XMbp    sump  bot   botp  vss   sg13_lv_nmos  w=4.5u   l=0.3u   ng=2        ; 0.85 kohm at vcm, ss_cold, for the tracking bound
+XMbn    sumn  bot   botn  vss   sg13_lv_nmos  w=4.5u   l=0.3u   ng=2
 
 .ends spuram_cell
 
@@ -78,10 +78,10 @@ Xcell14  vdd vss blp bln sump sumn sel14   spuram_cell
 Xcell15  vdd vss blp bln sump sumn sel15   spuram_cell
 
 * input switches
-XMinpn  blp   sinn  inp   vss   sg13_lv_nmos  w=22u    l=0.45u  ng=4        ; 0.38 kohm at 0.65 V with the PMOS, ss_cold
-XMinpp  blp   sinp  inp   vdd   sg13_lv_pmos  w=33u    l=0.2u   ng=6
-XMinnn  bln   sinn  inn   vss   sg13_lv_nmos  w=22u    l=0.45u  ng=4
-XMinnp  bln   sinp  inn   vdd   sg13_lv_pmos  w=33u    l=0.2u   ng=6
+XMinpn  blp   sinn  inp   vss   sg13_lv_nmos  w=38u    l=0.45u  ng=4        ; 0.22 kohm at 0.65 V with the PMOS, ss_cold; the lag's largest term
+XMinpp  blp   sinp  inp   vdd   sg13_lv_pmos  w=57u    l=0.2u   ng=6
+XMinnn  bln   sinn  inn   vss   sg13_lv_nmos  w=38u    l=0.45u  ng=4
+XMinnp  bln   sinp  inn   vdd   sg13_lv_pmos  w=57u    l=0.2u   ng=6
 
 * output switches
 XMoutpn blp   soutn outp  vss   sg13_lv_nmos  w=18u    l=0.45u  ng=4        ; 0.49 kohm at 0.65 V, ss_cold, bit-line pole near 1 GHz
@@ -98,10 +98,10 @@ XMfbnp  sumn  fbp   outn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=2
 * input driver
 XMi1n   sinb  sin   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 XMi1p   sinb  sin   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
-XMi2n   sinn  sinb  vss   vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2
-XMi2p   sinn  sinb  vdd   vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
-XMi3n   sinp  sin   vss   vss   sg13_lv_nmos  w=3u     l=0.13u  ng=2
-XMi3p   sinp  sin   vdd   vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2
+XMi2n   sinn  sinb  vss   vss   sg13_lv_nmos  w=7u     l=0.13u  ng=2        ; edge kept with the wider input switches
+XMi2p   sinn  sinb  vdd   vdd   sg13_lv_pmos  w=14u    l=0.13u  ng=2
+XMi3n   sinp  sin   vss   vss   sg13_lv_nmos  w=5u     l=0.13u  ng=2
+XMi3p   sinp  sin   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=2
 
 * output delay, two units
 XMo1n   o1    sout  vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
