@@ -78,10 +78,10 @@ Xcell14  vdd vss blp bln sump sumn sel14   spuram_cell
 Xcell15  vdd vss blp bln sump sumn sel15   spuram_cell
 
 * input switches
-XMinpn  blp   sinn  inp   vss   sg13_lv_nmos  w=38u    l=0.45u  ng=4        ; 0.22 kohm at 0.65 V with the PMOS, ss_cold; the lag's largest term
-XMinpp  blp   sinp  inp   vdd   sg13_lv_pmos  w=57u    l=0.2u   ng=6
-XMinnn  bln   sinn  inn   vss   sg13_lv_nmos  w=38u    l=0.45u  ng=4
-XMinnp  bln   sinp  inn   vdd   sg13_lv_pmos  w=57u    l=0.2u   ng=6
+XMinpn  blp   sinn  inp   vss   sg13_lv_nmos  w=38u    l=0.45u  ng=8        ; 0.22 kohm at 0.65 V with the PMOS, ss_cold; the lag's largest term
+XMinpp  blp   sinp  inp   vdd   sg13_lv_pmos  w=57u    l=0.2u   ng=12       ; fingers of the select switch's height
+XMinnn  bln   sinn  inn   vss   sg13_lv_nmos  w=38u    l=0.45u  ng=8
+XMinnp  bln   sinp  inn   vdd   sg13_lv_pmos  w=57u    l=0.2u   ng=12
 
 * output switches
 XMoutpn blp   soutn outp  vss   sg13_lv_nmos  w=18u    l=0.45u  ng=4        ; 0.49 kohm at 0.65 V, ss_cold, bit-line pole near 1 GHz
@@ -91,17 +91,17 @@ XMoutnp bln   soutp outn  vdd   sg13_lv_pmos  w=27u    l=0.2u   ng=4
 
 * feedback switches
 XMfbpn  sump  fbn   outp  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2        ; 1.45 kohm at vcm, ss_cold, write-loop pole near 350 MHz
-XMfbpp  sump  fbp   outp  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=2        ; conducts when the outputs start high
+XMfbpp  sump  fbp   outp  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1        ; conducts when the outputs start high
 XMfbnn  sumn  fbn   outn  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2
-XMfbnp  sumn  fbp   outn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=2
+XMfbnp  sumn  fbp   outn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
 * input driver
 XMi1n   sinb  sin   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 XMi1p   sinb  sin   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
-XMi2n   sinn  sinb  vss   vss   sg13_lv_nmos  w=7u     l=0.13u  ng=2        ; edge kept with the wider input switches
-XMi2p   sinn  sinb  vdd   vdd   sg13_lv_pmos  w=14u    l=0.13u  ng=2
-XMi3n   sinp  sin   vss   vss   sg13_lv_nmos  w=5u     l=0.13u  ng=2
-XMi3p   sinp  sin   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=2
+XMi2n   sinn  sinb  vss   vss   sg13_lv_nmos  w=7u     l=0.13u  ng=4        ; edge kept with the wider input switches
+XMi2p   sinn  sinb  vdd   vdd   sg13_lv_pmos  w=14u    l=0.13u  ng=4
+XMi3n   sinp  sin   vss   vss   sg13_lv_nmos  w=5u     l=0.13u  ng=4
+XMi3p   sinp  sin   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=4
 
 * output delay, two units
 XMo1n   o1    sout  vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
@@ -116,8 +116,8 @@ XMo4p   o4    o3    vdd   vdd   sg13_lv_pmos  w=1.2u   l=0.55u  ng=1
 * output driver
 XMo5n   o4b   o4    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
 XMo5p   o4b   o4    vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
-XMo6n   soutn o4b   vss   vss   sg13_lv_nmos  w=6u     l=0.13u  ng=2
-XMo6p   soutn o4b   vdd   vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=2
+XMo6n   soutn o4b   vss   vss   sg13_lv_nmos  w=6u     l=0.13u  ng=4
+XMo6p   soutn o4b   vdd   vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4
 XMo7n   soutp o4    vss   vss   sg13_lv_nmos  w=3u     l=0.13u  ng=2
 XMo7p   soutp o4    vdd   vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2
 
