@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/spuram.toml
 BUILD   := build
 
-.PHONY: all setup gmid test line signoff check clean
+.PHONY: all setup gmid layout test line signoff check clean
 
-all: $(BUILD)/spuram_sequencer.vvp gmid
+all: $(BUILD)/spuram_sequencer.vvp gmid layout
 
 setup:
 	bash tools/setup.sh
@@ -28,6 +28,17 @@ gmid: $(BUILD)/gmid/done
 $(BUILD)/gmid/done: gmid/gmid_sweep.spice gmid/gmid_tables.py
 	$(PYTHON) gmid/gmid_tables.py
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout: $(BUILD)/gds/spuram_row.gds
+
+$(BUILD)/gds/spuram_row.gds: layout/spuram_row.py
+	$(PYTHON) layout/spuram_row.py $@
+
+doc/spuram_row_layout.png: $(BUILD)/gds/spuram_row.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/picture.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -51,7 +51,7 @@ layout.write(out)
 """
 
 
-def generate(path):
+def generate():
     with tempfile.TemporaryDirectory() as folder:
         spec = os.path.join(folder, "devices.json")
         script = os.path.join(folder, "devices.py")
@@ -59,9 +59,10 @@ def generate(path):
         open(script, "w").write(KLAYOUT_SCRIPT)
         env = dict(os.environ)
         env["KLAYOUT_PATH"] = os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+        path = os.path.join(folder, "devices.gds")
         subprocess.run(["klayout", "-zz", "-rd", f"spec={spec}", "-rd", f"out={path}", "-r", script],
                        env=env, check=True, stdout=subprocess.DEVNULL)
-    return {cell.name: cell for cell in gdstk.read_gds(path).cells}
+        return {cell.name: cell for cell in gdstk.read_gds(path).cells}
 
 
 # ----------------------------------------------------------------------------
@@ -334,13 +335,17 @@ def quad(cell):
     via(cell, CENTER + 1.0, 2.0, 3, 5)
     via(cell, CENTER - 1.0, -2.0, 3, 5)
 
-    # top plates of the right-hand units around the right side
-    for row, column_x, target in ((1, TOPN_COLUMN, -LOCAL), (0, TOPP_COLUMN, LOCAL)):
-        x, y = unit_origin(1, row)
-        rect(cell, METAL[6], x + UNIT - 0.5, y + UNIT / 2 - 0.9, column_x + 0.63, y + UNIT / 2 + 0.9)
-        via(cell, column_x, y + UNIT / 2, 3, 6)
-        vwire(cell, 3, column_x, y + UNIT / 2, target)
-        via(cell, column_x, target, 2, 3)
+    # top plates of the right-hand units around the right side, each to its own side
+    right_top_plate(cell, 1, TOPN_COLUMN, -LOCAL)
+    right_top_plate(cell, 0, TOPP_COLUMN, LOCAL)
+
+
+def right_top_plate(cell, row, column_x, target):
+    x, y = unit_origin(1, row)
+    rect(cell, METAL[6], x + UNIT - 0.5, y + UNIT / 2 - 0.9, column_x + 0.63, y + UNIT / 2 + 0.9)
+    via(cell, column_x, y + UNIT / 2, 3, 6)
+    vwire(cell, 3, column_x, y + UNIT / 2, target)
+    via(cell, column_x, target, 2, 3)
 
 
 CELL_STAGES = [
@@ -461,11 +466,15 @@ def end_block(top):
         columns[net] = x
 
     # supplies joined at the far end
-    rails = {"vss": [VSS_ROW, -VSS_ROW, strip.vss, CELL_VSS], "vdd": [VDD_ROW, -VDD_ROW, strip.vdd]}
-    for net, ys in rails.items():
-        vwire(cell, 3, RAIL_COLUMN[net], min(ys), max(ys), 0.5)
-        for y in ys:
-            via(cell, RAIL_COLUMN[net], y, 2, 3)
+    vwire(cell, 3, RAIL_COLUMN["vss"], -VSS_ROW, CELL_VSS, 0.5)
+    vwire(cell, 3, RAIL_COLUMN["vdd"], -VDD_ROW, VDD_ROW, 0.5)
+    via(cell, RAIL_COLUMN["vss"], VSS_ROW, 2, 3)
+    via(cell, RAIL_COLUMN["vss"], -VSS_ROW, 2, 3)
+    via(cell, RAIL_COLUMN["vss"], strip.vss, 2, 3)
+    via(cell, RAIL_COLUMN["vss"], CELL_VSS, 2, 3)
+    via(cell, RAIL_COLUMN["vdd"], VDD_ROW, 2, 3)
+    via(cell, RAIL_COLUMN["vdd"], -VDD_ROW, 2, 3)
+    via(cell, RAIL_COLUMN["vdd"], strip.vdd, 2, 3)
     hwire(cell, 2, RAIL_COLUMN["vss"], -END_WIDTH + 1.5, strip.vss, RAIL)
     hwire(cell, 2, RAIL_COLUMN["vdd"], -END_WIDTH + 1.5, strip.vdd, RAIL)
     return cell, pins, columns, spans
@@ -487,10 +496,14 @@ for stages in (END_STAGES, CELL_STAGES):
         device("pmos", wp, l, ng)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
-LIBRARY = generate(OUT.replace(".gds", "_devices.gds"))
+LIBRARY = generate()
 CELLS = {"half": half_cell()}
 cell, sel_x, top, CELL_VSS = spuram_cell()
 row = gdstk.Cell("spuram_row")
+
+# No dummy units at the ends: every value is written and read on its own
+# pair, so only p against n inside a quad must match, and an end cell's
+# outer units face the end with one p and one n unit alike.
 for k in range(16):
     row.add(gdstk.Reference(cell, (k * PITCH, 0)))
     label(row, 3, f"sel{k}", k * PITCH + sel_x, top - 0.3)
