@@ -382,7 +382,7 @@ def spuram_cell():
 # ----------------------------------------------------------------------------
 # End of the row: input, output and feedback switches and their drivers
 # ----------------------------------------------------------------------------
-GATE_LINE = {"sinn": 17.1, "sinp": 17.62, "soutn": 18.14, "fbn": 18.66, "soutp": 19.18, "fbp": 19.7}
+GATE_LINE = {"fbn": 16.1, "fbp": 16.72, "sinn": 17.34, "sinp": 17.96, "soutn": 18.58, "soutp": 19.2}
 
 
 def end_half():
