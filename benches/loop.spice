@@ -47,7 +47,7 @@ xcmfb  vdd 0 voutp voutn vcm cmc nbias spuram_cmfb
 xrow   vdd 0 vinp vinn voutp voutn sump sumn blp bln fb sin sout
 +      sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      spuram_row
-xwire  0 sump sumn blp bln voutp voutn nbias pbias cmc spuram_wires
+xwire  0 sump sumn voutp voutn nbias pbias cmc spuram_wires
 
 Vzp    ap     voutp  dc 0 ac 1.5
 Vzn    an     voutn  dc 0 ac 0.5

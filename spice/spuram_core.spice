@@ -5,15 +5,12 @@
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Metal2 at 0.3 um, about 0.09 fF/um to substrate and neighbours. The bit
-* lines and summing nodes run the length of the row (16 cells at about
-* 20 um), and the outputs and summing nodes also reach the OTA. The row's
-* share goes once the row is drawn and extracted.
-.subckt spuram_wires vss sump sumn blp bln voutp voutn nbias pbias cmc
-Cwsp   sump   vss  35f      ; 320 um along the row, 60 um to the OTA
-Cwsn   sumn   vss  35f      ; 320 um along the row, 60 um to the OTA
-Cwbp   blp    vss  30f      ; 320 um along the row
-Cwbn   bln    vss  30f      ; 320 um along the row
+* Metal2 at 0.3 um, about 0.09 fF/um to substrate and neighbours, on the
+* wires outside the drawn row. The row's bit lines and its share of the
+* summing nodes come from its extraction.
+.subckt spuram_wires vss sump sumn voutp voutn nbias pbias cmc
+Cwsp   sump   vss  6f       ; 60 um from the row to the OTA
+Cwsn   sumn   vss  6f       ; 60 um from the row to the OTA
 Cwop   voutp  vss  25f      ; 200 um to the row, CMFB and pin
 Cwon   voutn  vss  25f      ; 200 um to the row, CMFB and pin
 Cwnb   nbias  vss  10f      ; bias line to OTA and CMFB
@@ -35,6 +32,6 @@ xcmfb  vdd vss voutp voutn vcm cmc nbias spuram_cmfb
 xrow   vdd vss vinp vinn voutp voutn sump sumn blp bln fb sin sout
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      spuram_row
-xwire  vss sump sumn blp bln voutp voutn nbias pbias cmc spuram_wires
+xwire  vss sump sumn voutp voutn nbias pbias cmc spuram_wires
 
 .ends spuram_core

@@ -54,8 +54,8 @@ XMbn    sumn  bot   botn  vss   sg13_lv_nmos  w=4.5u   l=0.3u   ng=2
 * ----------------------------------------------------------------------------
 * row
 * ----------------------------------------------------------------------------
-* The bit lines are pins so that the level above can hold their estimated
-* wire load until the row is drawn and extracted.
+* The bit lines stay pins, labelled on metal, so that benches reach them on
+* the extracted row.
 .subckt spuram_row vdd vss inp inn outp outn sump sumn blp bln fb sin sout
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 
