@@ -12,6 +12,7 @@ import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 FAILED = ("simulation(s) aborted", "simulation interrupted", "fatal error")
+PROBE = re.compile(r"\b((?:x\w+\.)+)(x\w+)\.(\w+)\b", re.IGNORECASE)
 
 
 def expand(path, depth=0):
@@ -32,9 +33,25 @@ def expand(path, depth=0):
     return "".join(lines)
 
 
+def flat_probes(body, netlist_text):
+    """A drawn block's extraction is flat, with x1/n named x1_n. Probes of
+    its inner nets are written that way where the netlist holds the flat
+    name, as signoff does for plain decks."""
+    names = set(netlist_text.lower().split())
+
+    def rewrite(match):
+        flat = f"{match.group(2)}_{match.group(3)}"
+        return match.group(1) + flat if flat.lower() in names else match.group(0)
+
+    return PROBE.sub(rewrite, body)
+
+
 def run_deck(deck, folder, header, netlist):
     name = os.path.splitext(os.path.basename(deck))[0]
-    body = expand(os.path.join(ROOT, deck))
+    if not os.path.isfile(netlist):
+        raise measure.MeasureError(f"no netlist {netlist}")
+    with open(netlist) as handle:
+        body = flat_probes(expand(os.path.join(ROOT, deck)), handle.read())
     body = re.sub(r"^\s*\.end\s*$", "", body, flags=re.MULTILINE)
     text = f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
     run = os.path.join(folder, f"{name}.sp")

@@ -45,3 +45,21 @@ def test_failed_simulation_raises(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(measure.MeasureError):
         run_decks.run_deck("tests/cases/failing_deck.spice", str(tmp_path), str(header), str(netlist))
+
+
+def test_probes_follow_a_flat_extraction():
+    body = "E1 w 0 poly(2) xdut.xrow.xcell0.topp 0 xdut.xrow.xcell0.botp 0 0 1 -1\nsave v(xdut.xrow.fbn)\n"
+    flat = ".subckt spuram_row a b\nX1 xcell0_topp xcell0_botp cap_cmim\nX2 fbn fx vss vss nmos\n.ends\n"
+    rewritten = run_decks.flat_probes(body, flat)
+    assert "xdut.xrow.xcell0_topp 0 xdut.xrow.xcell0_botp" in rewritten
+    assert "v(xdut.xrow.fbn)" in rewritten
+    schematic = ".subckt spuram_row a b\nXcell0 a b spuram_cell\n.ends\n"
+    assert run_decks.flat_probes(body, schematic) == body
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    with pytest.raises(measure.MeasureError):
+        run_decks.run_deck("tests/cases/failing_deck.spice", str(tmp_path), str(header),
+                           str(tmp_path / "no_cells.spice"))
