@@ -2,6 +2,7 @@
 # spuram_row.py   drawn sixteen-cell row as a unit array
 # ----------------------------------------------------------------------------
 import json
+import math
 import os
 import subprocess
 import sys
@@ -98,6 +99,29 @@ def hwire(cell, metal, x0, x1, y, width=WIRE):
 
 def vwire(cell, metal, x, y0, y1, width=WIRE):
     rect(cell, METAL[metal], x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def crossing(cell, x, y0, y1):
+    # Metal3 line that passes under each summing line it crosses on Metal2,
+    # so that the Metal3 shield above stays whole
+    low, high = min(y0, y1), max(y0, y1)
+    for center in (-SUM, SUM):
+        if low < center - HOP and center + HOP < high:
+            vwire(cell, 3, x, low, center - HOP)
+            vwire(cell, 2, x, center - HOP, center + HOP)
+            via(cell, x, center - HOP, 2, 3)
+            via(cell, x, center + HOP, 2, 3)
+            low = center + HOP
+    vwire(cell, 3, x, low, high)
+
+
+def shield(cell, x0, x1, y, windows):
+    # vss band on Metal3 along a summing line, open around each of its vias
+    edges = [x0] + [edge for x in sorted(windows) for edge in (x - WINDOW, x + WINDOW)] + [x1]
+    for left, right in zip(edges[::2], edges[1::2]):
+        rect(cell, METAL[3], left, y - SHIELD, right, y + SHIELD)
+    rect(cell, METAL[3], x0, y - SHIELD, x1, y - WINDOW)
+    rect(cell, METAL[3], x0, y + WINDOW, x1, y + SHIELD)
 
 
 def label(cell, metal, text, x, y):
@@ -252,6 +276,11 @@ GAP = 1.0
 CENTER = QUAD_X + PLATE + GAP / 2
 BAND = 12.0                       # first device row above the axis
 SUM, LOCAL, BITLINE = BAND + 0.5, BAND + 1.5, BAND + 3.5
+SHIELD = 0.7                      # half width of the vss band over each summing line
+HOP = SHIELD + 0.45
+WINDOW = 0.45                     # half opening of the band around a summing-node via
+SHIELD_TIE, END_TIE = 14.0, -2.0
+BOT_LINK = 4.2
 VSS_ROW, VDD_ROW = 20.4, 21.8
 COLUMN = {"bot": 0.8, "seln": 1.6, "selp": 2.4}
 TOPN_COLUMN, TOPP_COLUMN = 23.92, 26.0
@@ -271,11 +300,12 @@ def half_cell():
     sel_n = Mos(cell, "nmos", 9.5, 0.45, 2, 7.6, BAND)
     sel_p = Mos(cell, "pmos", 14.5, 0.2, 2, 11.0, BAND)
 
-    # bottom-plate switch, sum node on the shared middle strip
+    # bottom-plate switch, sum node on the shared middle strip up to Metal4
     bot.tap(cell, 1, SUM)
+    via(cell, bot.strips[1], SUM, 2, 4)
     for strip in (0, 2):
         bot.tap(cell, strip, LOCAL)
-    hwire(cell, 2, bot.strips[0], bot.strips[2], LOCAL)
+    hwire(cell, 2, BOT_LINK, bot.strips[2], LOCAL)
 
     # select gate, bit line on the middle strips
     for mos in (sel_n, sel_p):
@@ -297,21 +327,22 @@ def half_cell():
     tap_row(cell, 0.4, PITCH - 0.4, VDD_ROW, True)
     for x in (4.0, 7.0, 9.6):
         via(cell, x, VSS_ROW, 1, 2)
+    vwire(cell, 3, SHIELD_TIE, SUM, VSS_ROW)
+    via(cell, SHIELD_TIE, VSS_ROW, 2, 3)
     for x in (1.0, 14.0, 20.0, 26.0):
         via(cell, x, VDD_ROW, 1, 2)
 
-    # plates of the unit above the axis: top plate at 9.9, bottom plate at 5.4
+    # plates of the unit above the axis on Metal2, under the band:
+    # top plate at 9.9, bottom plate beside its switch
     ux, uy = unit_origin(0, 1)
     rect(cell, METAL[6], ux, uy, ux + UNIT, uy + UNIT)
     rect(cell, METAL[6], 9.0, uy + UNIT - 0.5, 10.8, uy + UNIT + 2.0)
-    via(cell, 9.9, uy + UNIT + 1.4, 3, 6)
-    vwire(cell, 3, 9.9, uy + UNIT + 1.4, LOCAL)
-    via(cell, 9.9, LOCAL, 2, 3)
-    rect(cell, METAL[5], 5.0, uy + UNIT, 5.8, uy + UNIT + 1.8)
-    via(cell, 5.4, uy + UNIT + 1.4, 3, 5)
-    vwire(cell, 3, 5.4, uy + UNIT + 1.4, LOCAL)
-    via(cell, 5.4, LOCAL, 2, 3)
-    return cell
+    via(cell, 9.9, uy + UNIT + 1.4, 2, 6)
+    vwire(cell, 2, 9.9, uy + UNIT + 1.4, LOCAL)
+    rect(cell, METAL[5], BOT_LINK - 0.4, uy + UNIT, BOT_LINK + 0.4, uy + UNIT + 1.8)
+    via(cell, BOT_LINK, uy + UNIT + 1.4, 2, 5)
+    vwire(cell, 2, BOT_LINK, uy + UNIT + 1.4, LOCAL)
+    return cell, bot.strips[1]
 
 
 def quad(cell):
@@ -344,8 +375,10 @@ def right_top_plate(cell, row, column_x, target):
     x, y = unit_origin(1, row)
     rect(cell, METAL[6], x + UNIT - 0.5, y + UNIT / 2 - 0.9, column_x + 0.63, y + UNIT / 2 + 0.9)
     via(cell, column_x, y + UNIT / 2, 3, 6)
-    vwire(cell, 3, column_x, y + UNIT / 2, target)
-    via(cell, column_x, target, 2, 3)
+    turn = math.copysign(SUM - HOP, target)
+    vwire(cell, 3, column_x, y + UNIT / 2, turn)
+    via(cell, column_x, turn, 2, 3)
+    vwire(cell, 2, column_x, turn, target)
 
 
 CELL_STAGES = [
@@ -375,7 +408,7 @@ def spuram_cell():
     top = strip.vss + 1.0
     sel_x = strip.landing("d1", top)
     for net, x in COLUMN.items():
-        vwire(cell, 3, x, -BAND - 8.0, strip.track[3 + list(COLUMN).index(net)])
+        crossing(cell, x, -BAND - 8.0, strip.track[3 + list(COLUMN).index(net)])
     return cell, sel_x, top, strip.vss
 
 
@@ -391,13 +424,16 @@ def end_half():
             ("pmos", 27, 0.2, 4, "soutp", "outp"), ("nmos", 18, 0.45, 4, "soutn", "outp"),
             ("pmos", 2, 0.13, 1, "fbp", "outp"), ("nmos", 4, 0.13, 2, "fbn", "outp")]
     x = -END_WIDTH + 1.5
-    gates, spans = {}, {"inp": [], "outp": []}
+    gates, spans, taps = {}, {"inp": [], "outp": []}, []
     for kind, w, l, ng, gate, net in spec:
         mos = Mos(cell, kind, w, l, ng, x, BAND)
         inner = SUM if gate.startswith("fb") else BITLINE
         outer = 14.5 if net == "inp" else LOCAL
         for k in range(ng + 1):
             mos.tap(cell, k, outer if k % 2 == 0 else inner)
+            if inner == SUM and k % 2:
+                via(cell, mos.strips[k], SUM, 2, 4)
+                taps.append(mos.strips[k])
         spans[net] += [mos.strips[0], mos.strips[-1]]
         gx, gy = mos.gate_bar(cell)
         vwire(cell, 1, gx, gy, GATE_LINE[gate], PAD)
@@ -415,7 +451,9 @@ def end_half():
     tap_row(cell, -END_WIDTH + 0.4, -0.4, VDD_ROW, True)
     for k in range(int(END_WIDTH / 4)):
         via(cell, -END_WIDTH + 1.0 + 4 * k, VDD_ROW, 1, 2)
-    return cell, gates, spans
+    vwire(cell, 3, END_TIE, SUM, VSS_ROW)
+    via(cell, END_TIE, VSS_ROW, 2, 3)
+    return cell, gates, spans, taps
 
 
 END_WIDTH = 44.0
@@ -433,7 +471,7 @@ END_STAGES = [
 
 def end_block(top):
     cell = gdstk.Cell("spuram_end")
-    half, gates, spans = end_half()
+    half, gates, spans, taps = end_half()
     cell.add(gdstk.Reference(half))
     cell.add(gdstk.Reference(half, x_reflection=True))
     strip = Strip(cell, -END_WIDTH + 1.5, -6.0, END_STAGES, 5, 3.5, 1.75)
@@ -459,7 +497,10 @@ def end_block(top):
     for net, stage in (("sinn", "i2"), ("sinp", "i3"), ("soutn", "o6"), ("soutp", "o7"), ("fbn", "f9"), ("fbp", "f11")):
         x = strip.stage[stage]["out"]
         via(cell, x, strip.track[0], 1, 3, bare=True)
-        vwire(cell, 3, x, -GATE_LINE[net], GATE_LINE[net])
+        if x > min(taps):
+            crossing(cell, x, -GATE_LINE[net], GATE_LINE[net])
+        else:
+            vwire(cell, 3, x, -GATE_LINE[net], GATE_LINE[net])
         for y in (GATE_LINE[net], -GATE_LINE[net]):
             hwire(cell, 2, x, gates[net], y)
             via(cell, x, y, 2, 3)
@@ -477,7 +518,7 @@ def end_block(top):
     via(cell, RAIL_COLUMN["vdd"], strip.vdd, 2, 3)
     hwire(cell, 2, RAIL_COLUMN["vss"], -END_WIDTH + 1.5, strip.vss, RAIL)
     hwire(cell, 2, RAIL_COLUMN["vdd"], -END_WIDTH + 1.5, strip.vdd, RAIL)
-    return cell, pins, columns, spans
+    return cell, pins, columns, spans, taps
 
 
 # ----------------------------------------------------------------------------
@@ -497,7 +538,8 @@ for stages in (END_STAGES, CELL_STAGES):
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 LIBRARY = generate()
-CELLS = {"half": half_cell()}
+half, SUM_TAP = half_cell()
+CELLS = {"half": half}
 cell, sel_x, top, CELL_VSS = spuram_cell()
 row = gdstk.Cell("spuram_row")
 
@@ -507,17 +549,19 @@ row = gdstk.Cell("spuram_row")
 for k in range(16):
     row.add(gdstk.Reference(cell, (k * PITCH, 0)))
     label(row, 3, f"sel{k}", k * PITCH + sel_x, top - 0.3)
-end, pins, columns, spans = end_block(top)
+end, pins, columns, spans, taps = end_block(top)
 row.add(gdstk.Reference(end))
 
 # buses along the row, both halves
 length = 16 * PITCH
+windows = taps + [k * PITCH + SUM_TAP for k in range(16)]
 for side, sign in (("p", 1), ("n", -1)):
-    hwire(row, 2, -END_WIDTH + 1.0, length - 0.5, sign * SUM)
+    shield(row, min(taps) - 0.9, length + 0.2, sign * SUM, windows)
+    hwire(row, 4, min(taps), length - 0.5, sign * SUM)
     hwire(row, 2, -END_WIDTH + 1.0, length - 0.5, sign * BITLINE)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VSS_ROW, RAIL)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VDD_ROW, RAIL)
-    label(row, 2, f"sum{side}", length - 1.0, sign * SUM)
+    label(row, 4, f"sum{side}", length - 1.0, sign * SUM)
     label(row, 2, f"bl{side}", length - 1.0, sign * BITLINE)
 hwire(row, 2, RAIL_COLUMN["vss"], length, CELL_VSS, RAIL)
 label(row, 2, "vss", length - 1.0, VSS_ROW)
