@@ -66,6 +66,38 @@ def generate():
         return {cell.name: cell for cell in gdstk.read_gds(path).cells}
 
 
+TRIMMED = {}
+
+
+def trimmed(name, l, keep):
+    # Kit device whose listed strips keep their contacts over part of the
+    # finger only. A summing-node strip and its neighbours then have no
+    # Metal1 side by side, because that coupling is not in the model.
+    key = (name, tuple(sorted(keep.items())))
+    if key in TRIMMED:
+        return TRIMMED[key]
+    source = LIBRARY[name]
+    cell = gdstk.Cell(f"{name}_t{len(TRIMMED)}")
+    strips = {}
+    for polygon in source.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        strip = round(((x0 + x1) / 2 - 0.15) / (l + 0.38))
+        if (polygon.layer, polygon.datatype) == CONT and strip in keep:
+            low, high = keep[strip]
+            if low <= (y0 + y1) / 2 <= high:
+                strips.setdefault(strip, []).extend([y0, y1])
+                cell.add(polygon.copy())
+        elif polygon.layer != METAL[1][0] or x1 - x0 > 0.2 or strip not in keep:
+            cell.add(polygon.copy())
+    for polygon in source.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        strip = round(((x0 + x1) / 2 - 0.15) / (l + 0.38))
+        if polygon.layer == METAL[1][0] and x1 - x0 <= 0.2 and strip in keep:
+            rect(cell, (polygon.layer, polygon.datatype), x0, min(strips[strip]) - 0.05, x1, max(strips[strip]) + 0.05)
+    TRIMMED[key] = cell
+    return cell
+
+
 # ----------------------------------------------------------------------------
 # Shapes
 # ----------------------------------------------------------------------------
@@ -115,13 +147,22 @@ def crossing(cell, x, y0, y1):
     vwire(cell, 3, x, low, high)
 
 
-def shield(cell, x0, x1, y, windows):
-    # vss band on Metal3 along a summing line, open around each of its vias
-    edges = [x0] + [edge for x in sorted(windows) for edge in (x - WINDOW, x + WINDOW)] + [x1]
+def shield(x0, x1, crossings, windows):
+    # vss band on Metal3 under the p-side summing line, narrow where a line
+    # crosses it and open around each summing-node via
+    shapes = [gdstk.rectangle((x0, SUM - SHIELD), (x1, SUM + SHIELD))]
+    edges = [x0]
+    for x in sorted(crossings):
+        if x - 0.6 > edges[-1]:
+            edges += [x - 0.6, x + 0.6]
+        else:
+            edges[-1] = x + 0.6
+    edges.append(x1)
     for left, right in zip(edges[::2], edges[1::2]):
-        rect(cell, METAL[3], left, y - SHIELD, right, y + SHIELD)
-    rect(cell, METAL[3], x0, y - SHIELD, x1, y - WINDOW)
-    rect(cell, METAL[3], x0, y + WINDOW, x1, y + SHIELD)
+        shapes.append(gdstk.rectangle((left, SUM - BELOW), (right, SUM + ABOVE)))
+    holes = [gdstk.rectangle((x - WINDOW, y - WINDOW), (x + WINDOW, y + WINDOW)) for x, y in windows]
+    band = gdstk.boolean(shapes, [], "or")
+    return gdstk.boolean(band, holes, "not", layer=METAL[3][0], datatype=METAL[3][1])
 
 
 def label(cell, metal, text, x, y):
@@ -134,11 +175,12 @@ def label(cell, metal, text, x, y):
 # Transistor with its strips, gate bar and contact
 # ----------------------------------------------------------------------------
 class Mos:
-    def __init__(self, cell, kind, w, l, ng, x, y):
+    def __init__(self, cell, kind, w, l, ng, x, y, keep=None):
         self.kind, self.l, self.ng, self.x, self.y = kind, l, ng, x, y
         self.finger = round(w / ng, 3)
         self.top = y + self.finger
-        cell.add(gdstk.Reference(LIBRARY[device(kind, w, l, ng)], (x, y)))
+        name = device(kind, w, l, ng)
+        cell.add(gdstk.Reference(trimmed(name, l, keep) if keep else LIBRARY[name], (x, y)))
         self.strips = [x + 0.15 + k * (l + 0.38) for k in range(ng + 1)]
         self.gates = [x + 0.34 + k * (l + 0.38) for k in range(ng)]
         self.width = 0.3 + ng * (l + 0.38)
@@ -276,11 +318,14 @@ GAP = 1.0
 CENTER = QUAD_X + PLATE + GAP / 2
 BAND = 12.0                       # first device row above the axis
 SUM, LOCAL, BITLINE = BAND + 0.5, BAND + 1.5, BAND + 3.5
-SHIELD = 0.7                      # half width of the vss band over each summing line
+SHIELD = 0.7                      # half width of the vss band where a line crosses it
+BELOW, ABOVE = 1.45, 1.8          # reach of the band elsewhere, toward and away from the axis
 HOP = SHIELD + 0.45
 WINDOW = 0.45                     # half opening of the band around a summing-node via
 SHIELD_TIE, END_TIE = 14.0, -2.0
-BOT_LINK = 4.2
+TAP = SUM + 0.8                   # summing-node via on the bottom-plate switch
+STRAP = BAND - 0.4                # bottom-plate strap, below the switch
+TURN = SUM - BELOW - 0.45         # Metal3 to Metal2 below the band
 VSS_ROW, VDD_ROW = 20.4, 21.8
 COLUMN = {"bot": 0.8, "seln": 1.6, "selp": 2.4}
 TOPN_COLUMN, TOPP_COLUMN = 23.92, 26.0
@@ -296,16 +341,20 @@ def unit_origin(column, row):
 def half_cell():
     # devices of one side of a cell, drawn for p and mirrored for n
     cell = gdstk.Cell("spuram_cell_half")
-    bot = Mos(cell, "nmos", 4.5, 0.3, 2, 4.6, BAND)
+    bot = Mos(cell, "nmos", 4.5, 0.3, 2, 4.6, BAND, {0: (0.0, 0.7), 1: (1.1, 1.9), 2: (0.0, 0.7)})
     sel_n = Mos(cell, "nmos", 9.5, 0.45, 2, 7.6, BAND)
     sel_p = Mos(cell, "pmos", 14.5, 0.2, 2, 11.0, BAND)
 
-    # bottom-plate switch, sum node on the shared middle strip up to Metal4
-    bot.tap(cell, 1, SUM)
-    via(cell, bot.strips[1], SUM, 2, 4)
+    # bottom-plate switch, sum node on the shared middle strip up to Metal4,
+    # the outer strips joined below the switch so that no plate wire crosses it
+    bot.tap(cell, 1, TAP)
+    via(cell, bot.strips[1], TAP, 2, 4)
+    vwire(cell, 4, bot.strips[1], SUM, TAP)
     for strip in (0, 2):
-        bot.tap(cell, strip, LOCAL)
-    hwire(cell, 2, BOT_LINK, bot.strips[2], LOCAL)
+        x = bot.strips[strip]
+        rect(cell, METAL[1], x - 0.08, STRAP, x + 0.08, BAND + 0.1)
+        bot.tap(cell, strip, STRAP)
+    hwire(cell, 2, bot.strips[0], bot.strips[2], STRAP)
 
     # select gate, bit line on the middle strips
     for mos in (sel_n, sel_p):
@@ -333,15 +382,15 @@ def half_cell():
         via(cell, x, VDD_ROW, 1, 2)
 
     # plates of the unit above the axis on Metal2, under the band:
-    # top plate at 9.9, bottom plate beside its switch
+    # top plate at 9.9, bottom plate at 5.4
     ux, uy = unit_origin(0, 1)
     rect(cell, METAL[6], ux, uy, ux + UNIT, uy + UNIT)
     rect(cell, METAL[6], 9.0, uy + UNIT - 0.5, 10.8, uy + UNIT + 2.0)
     via(cell, 9.9, uy + UNIT + 1.4, 2, 6)
     vwire(cell, 2, 9.9, uy + UNIT + 1.4, LOCAL)
-    rect(cell, METAL[5], BOT_LINK - 0.4, uy + UNIT, BOT_LINK + 0.4, uy + UNIT + 1.8)
-    via(cell, BOT_LINK, uy + UNIT + 1.4, 2, 5)
-    vwire(cell, 2, BOT_LINK, uy + UNIT + 1.4, LOCAL)
+    rect(cell, METAL[5], 5.0, uy + UNIT, 5.8, uy + UNIT + 1.8)
+    via(cell, 5.4, uy + UNIT + 1.4, 2, 5)
+    vwire(cell, 2, 5.4, uy + UNIT + 1.4, STRAP)
     return cell, bot.strips[1]
 
 
@@ -375,7 +424,7 @@ def right_top_plate(cell, row, column_x, target):
     x, y = unit_origin(1, row)
     rect(cell, METAL[6], x + UNIT - 0.5, y + UNIT / 2 - 0.9, column_x + 0.63, y + UNIT / 2 + 0.9)
     via(cell, column_x, y + UNIT / 2, 3, 6)
-    turn = math.copysign(SUM - HOP, target)
+    turn = math.copysign(TURN, target)
     vwire(cell, 3, column_x, y + UNIT / 2, turn)
     via(cell, column_x, turn, 2, 3)
     vwire(cell, 2, column_x, turn, target)
@@ -426,7 +475,8 @@ def end_half():
     x = -END_WIDTH + 1.5
     gates, spans, taps = {}, {"inp": [], "outp": []}, []
     for kind, w, l, ng, gate, net in spec:
-        mos = Mos(cell, kind, w, l, ng, x, BAND)
+        keep = {k: (0.0, 0.7) if k % 2 else (1.3, 2.0) for k in range(ng + 1)} if gate.startswith("fb") else None
+        mos = Mos(cell, kind, w, l, ng, x, BAND, keep)
         inner = SUM if gate.startswith("fb") else BITLINE
         outer = 14.5 if net == "inp" else LOCAL
         for k in range(ng + 1):
@@ -554,9 +604,11 @@ row.add(gdstk.Reference(end))
 
 # buses along the row, both halves
 length = 16 * PITCH
-windows = taps + [k * PITCH + SUM_TAP for k in range(16)]
+crossings = [columns["fbn"], columns["fbp"]] + [k * PITCH + x for k in range(16) for x in COLUMN.values()]
+windows = [(x, SUM) for x in taps] + [(k * PITCH + SUM_TAP, TAP) for k in range(16)]
+band = shield(min(taps) - 0.9, length + 0.2, crossings, windows)
+row.add(*band, *[shape.copy().mirror((0, 0), (1, 0)) for shape in band])
 for side, sign in (("p", 1), ("n", -1)):
-    shield(row, min(taps) - 0.9, length + 0.2, sign * SUM, windows)
     hwire(row, 4, min(taps), length - 0.5, sign * SUM)
     hwire(row, 2, -END_WIDTH + 1.0, length - 0.5, sign * BITLINE)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VSS_ROW, RAIL)
@@ -578,8 +630,8 @@ label(row, 2, "outp", sum(spans["outp"][:2]) / 2, LOCAL)
 label(row, 2, "outn", sum(spans["outp"][:2]) / 2, -LOCAL)
 label(row, 2, "xcell0/topp", 20.0, LOCAL)
 label(row, 2, "xcell0/topn", 20.0, -LOCAL)
-label(row, 2, "xcell0/botp", 5.4, LOCAL)
-label(row, 2, "xcell0/botn", 5.4, -LOCAL)
+label(row, 2, "xcell0/botp", 5.4, STRAP)
+label(row, 2, "xcell0/botn", 5.4, -STRAP)
 
 library = gdstk.Library("spuram_row", unit=1e-6, precision=1e-9)
 library.add(row, *row.dependencies(True))
