@@ -161,6 +161,9 @@ def shield(x0, x1, crossings, windows):
     for left, right in zip(edges[::2], edges[1::2]):
         shapes.append(gdstk.rectangle((left, SUM - BELOW), (right, SUM + ABOVE)))
     holes = [gdstk.rectangle((x - WINDOW, y - WINDOW), (x + WINDOW, y + WINDOW)) for x, y in windows]
+    for left, right in zip(edges[::2], edges[1::2]):
+        if right - left > 2.0:
+            shapes.append(gdstk.rectangle((left, BITLINE - WIRE / 2), (right, BITLINE + WIRE / 2)))
     band = gdstk.boolean(shapes, [], "or")
     return gdstk.boolean(band, holes, "not", layer=METAL[3][0], datatype=METAL[3][1])
 
@@ -318,11 +321,12 @@ GAP = 1.0
 CENTER = QUAD_X + PLATE + GAP / 2
 BAND = 12.0                       # first device row above the axis
 SUM, LOCAL, BITLINE = BAND + 0.5, BAND + 1.5, BAND + 3.5
+SUM_WIDTH = 0.2
 SHIELD = 0.7                      # half width of the vss band where a line crosses it
-BELOW, ABOVE = 1.45, 1.8          # reach of the band elsewhere, toward and away from the axis
+BELOW, ABOVE = 0.7, 1.8           # reach of the band elsewhere, toward and away from the axis
 HOP = SHIELD + 0.45
 WINDOW = 0.45                     # half opening of the band around a summing-node via
-SHIELD_TIE, END_TIE = 14.0, -2.0
+SHIELD_TIE, END_TIES = 14.0, (-11.5, -2.0)
 TAP = SUM + 0.8                   # summing-node via on the bottom-plate switch
 STRAP = BAND - 0.4                # bottom-plate strap, below the switch
 TURN = SUM - BELOW - 0.45         # Metal3 to Metal2 below the band
@@ -501,8 +505,9 @@ def end_half():
     tap_row(cell, -END_WIDTH + 0.4, -0.4, VDD_ROW, True)
     for k in range(int(END_WIDTH / 4)):
         via(cell, -END_WIDTH + 1.0 + 4 * k, VDD_ROW, 1, 2)
-    vwire(cell, 3, END_TIE, SUM, VSS_ROW)
-    via(cell, END_TIE, VSS_ROW, 2, 3)
+    for x in END_TIES:
+        vwire(cell, 3, x, SUM, VSS_ROW)
+        via(cell, x, VSS_ROW, 2, 3)
     return cell, gates, spans, taps
 
 
@@ -609,7 +614,7 @@ windows = [(x, SUM) for x in taps] + [(k * PITCH + SUM_TAP, TAP) for k in range(
 band = shield(min(taps) - 0.9, length + 0.2, crossings, windows)
 row.add(*band, *[shape.copy().mirror((0, 0), (1, 0)) for shape in band])
 for side, sign in (("p", 1), ("n", -1)):
-    hwire(row, 4, min(taps), length - 0.5, sign * SUM)
+    hwire(row, 4, min(taps), length - 0.5, sign * SUM, SUM_WIDTH)
     hwire(row, 2, -END_WIDTH + 1.0, length - 0.5, sign * BITLINE)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VSS_ROW, RAIL)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VDD_ROW, RAIL)
