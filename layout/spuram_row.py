@@ -134,8 +134,7 @@ def vwire(cell, metal, x, y0, y1, width=WIRE):
 
 
 def crossing(cell, x, y0, y1):
-    # Metal3 line that passes under each summing line it crosses on Metal2,
-    # so that the Metal3 shield above stays whole
+    # Metal3 line that dives to Metal2 under each summing line's vss band
     low, high = min(y0, y1), max(y0, y1)
     for center in (-SUM, SUM):
         if low < center - HOP and center + HOP < high:
@@ -149,7 +148,8 @@ def crossing(cell, x, y0, y1):
 
 def shield(x0, x1, crossings, windows):
     # vss band on Metal3 under the p-side summing line, narrow where a line
-    # crosses it and open around each summing-node via
+    # crosses it and open around each summing-node via, with a strip over
+    # the bit line, which the summing line's fringe reaches otherwise
     shapes = [gdstk.rectangle((x0, SUM - SHIELD), (x1, SUM + SHIELD))]
     edges = [x0]
     for x in sorted(crossings):
