@@ -64,6 +64,18 @@ set wr_vecnames
 let read_config = @vcfg[dc]
 
 * ----------------------------------------------------------------------------
+* Summing-node common mode
+* ----------------------------------------------------------------------------
+* The input pair and its cascodes need their headroom at this level.
+op
+let sum_cm = (v(sump) + v(sumn)) / 2
+if read_config > 0.5
+  echo "sum_cm_read_v $&sum_cm" > loop_read_values.txt
+else
+  echo "sum_cm_write_v $&sum_cm" > loop_write_values.txt
+end
+
+* ----------------------------------------------------------------------------
 * Voltage injection
 * ----------------------------------------------------------------------------
 ac dec 40 1k 10g

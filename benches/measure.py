@@ -257,6 +257,13 @@ def bench_loop(folder, vdd):
     figures = {}
     worst = {}
     for phase in ("write", "read"):
+        values = read_values(os.path.join(folder, f"loop_{phase}_values.txt"))
+        name = f"sum_cm_{phase}_v"
+        if name not in values:
+            raise MeasureError(f"{name} missing")
+        if not 0 < values[name] < vdd:
+            raise MeasureError(f"{name} outside the supply")
+        figures[name] = values[name]
         voltage = read_table(os.path.join(folder, f"loop_{phase}_v.txt"))
         current = read_table(os.path.join(folder, f"loop_{phase}_i.txt"))
         frequency = voltage["frequency"]

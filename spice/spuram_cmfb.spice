@@ -19,8 +19,8 @@ XMR1  rfoot  nbias  vss   vss  sg13_lv_nmos w=2u    l=1u             ; Iu, copy 
 XMR3  pref   pref   rfoot vss  sg13_lv_nmos w=4u    l=0.5u           ; stacked diode, holds XMR1 near the nbias Vds
 XMR2  pref   pref   vdd   vdd  sg13_lv_pmos w=8u    l=1u             ; gm/ID 11, low tail headroom
 XMC1  vcasn  pref   vdd   vdd  sg13_lv_pmos w=2u    l=1u             ; Iu/4
-XMC2  vcasn  vcasn  cstk  vss  sg13_lv_nmos w=1u    l=1u             ; OTA cascode bias copy
-XMC3  cstk   vcasn  vss   vss  sg13_lv_nmos w=0.8u  l=2u             ; OTA cascode bias copy
+XMC2  vcasn  vcasn  cstk  vss  sg13_lv_nmos w=2.4u  l=1u             ; OTA cascode bias copy
+XMC3  cstk   vcasn  vss   vss  sg13_lv_nmos w=0.6u  l=2u             ; OTA cascode bias copy
 
 * ----------------------------------------------------------------------------
 * Error amplifier
@@ -28,8 +28,8 @@ XMC3  cstk   vcasn  vss   vss  sg13_lv_nmos w=0.8u  l=2u             ; OTA casco
 XMT   tail   pref   vdd   vdd  sg13_lv_pmos w=32u   l=1u   ng=4      ; 4 Iu tail
 XM1   cmc    sense  tail  tail sg13_lv_pmos w=16u   l=0.5u ng=2      ; gm/ID 16, 20 uA, 0.32 mS, sets the CM offset
 XM2   dump   vcm    tail  tail sg13_lv_pmos w=16u   l=0.5u ng=2      ; gm/ID 16, 20 uA, 0.32 mS
-XM5   cmc    vcasn  dcas  vss  sg13_lv_nmos w=10.6u l=1u   ng=2      ; two thirds of the OTA cascode
-XM3   dcas   cmc    vss   vss  sg13_lv_nmos w=6u    l=1u   ng=2      ; diode, two thirds of each OTA load
-XM4   dump   dump   vss   vss  sg13_lv_nmos w=6u    l=1u   ng=2      ; matches XM3
+XM5   cmc    vcasn  dcas  vss  sg13_lv_nmos w=21.2u l=1u   ng=4      ; two thirds of the OTA cascode
+XM3   dcas   cmc    vss   vss  sg13_lv_nmos w=12u   l=1u   ng=4      ; diode, 1/1.6 of each OTA load
+XM4   dump   dump   vss   vss  sg13_lv_nmos w=12u   l=1u   ng=4      ; matches XM3
 
 .ends spuram_cmfb

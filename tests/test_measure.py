@@ -245,6 +245,43 @@ def test_power_counts_only_the_busy_interval():
         measure.average_power_mw(table, VDD)
 
 
+def write_loop_files(folder, gain, sum_cm):
+    """Injection tables of a two-pole loop split at ratio 2, and the value
+    file, for the write and the read configuration alike."""
+    frequency, _, _, loop = two_pole_loop(gain, 1e5, 1e8)
+    ratio = 2.0
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    for phase in ("write", "read"):
+        for kind, ratio_data in (("v", voltage), ("i", current)):
+            write_table(folder / f"loop_{phase}_{kind}.txt", {
+                "frequency": frequency,
+                "dm_re": ratio_data.real, "dm_im": ratio_data.imag,
+                "cm_re": ratio_data.real, "cm_im": ratio_data.imag})
+        (folder / f"loop_{phase}_values.txt").write_text(f"sum_cm_{phase}_v {sum_cm[phase]}\n")
+
+
+def test_loop_bench_known_answer(tmp_path):
+    write_loop_files(tmp_path, 2000.0, {"write": 0.45, "read": 0.43})
+    figures = measure.bench_loop(str(tmp_path), VDD)
+    assert figures["dm_read_dc_gain_db"] == pytest.approx(66.02, abs=0.05)
+    assert figures["sum_cm_write_v"] == pytest.approx(0.45)
+    assert figures["sum_cm_read_v"] == pytest.approx(0.43)
+
+
+def test_loop_bench_needs_its_values(tmp_path):
+    write_loop_files(tmp_path, 2000.0, {"write": 0.45, "read": 0.43})
+    (tmp_path / "loop_read_values.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+    (tmp_path / "loop_read_values.txt").write_text("sum_cm_write_v 0.45\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+
+
 def test_middlebrook_recovers_a_known_loop():
     # a loop T split at a point with source and load impedances Zs and Zl:
     # Tv = T (1 + Zs/Zl) + Zs/Zl and Ti = T (1 + Zl/Zs) + Zl/Zs
