@@ -3,24 +3,26 @@
 Read-back gain error of about -0.6 %
 ====================================
 
-Cause: when sel_k opens at the end of a write, its channel charge lands on
-the cell's floating top plate and bottom plate together, whose capacitance
-to ground is only some 70 fF. The pair jumps by a signal-dependent amount,
-90 mV differential for a 0.3 V sample at tt. The read then returns the
-bottom plate to the summing node, and the bottom-plate switch's junction
-and overlap (about 6 fF) carry that step into the sample, 3% of it, so the
-output came back 0.56% small. This error dominated every read-back row and
-took line_slow to 0.44 % FS at ff_hot.
+Cause: the read loop's finite gain. A straight-line fit of sixteen DC
+levels written and read back at tt gave a gain error of -0.52 % (-0.81 %
+at ff_hot) with 5 uV of residual, 96 % of the RMS error. The input pair's
+Cgd, multiplied by the first-stage gain, loaded the summing nodes, so the
+read feedback factor was about 0.14 and the read loop gain about 250 at
+tt and 133 at ff_hot. 1/(1 + T) accounts for 0.40 % and 0.75 % of the
+error. The select switch's charge, carried into the sample through the
+bottom-plate switch's junction, was taken for the cause at first and is
+not it. The 3 um bottom-plate switches that followed helped because they
+took capacitance off the summing nodes, which raised the feedback factor.
 
-Fix, in part: the bottom-plate switches are 3 um instead of 4.5 um, which
-brought line_slow at ff_hot to 0.37 % FS and line_fast at tt from 0.22 to
-0.19 % FS (signoff run, schematic), with every error row met at the three
-corners. R_bot rises to about 1.25 kohm at
-ss_cold, over the 1 kohm switch target. Swapping the switch's drain and source
-changed nothing. A fuller fix would hold the top plate's jump down, with
-capacitance of its own or dummy switches, or take it out of the bottom
-plate's parasitic; both are still to be tried.
+Fix: PMOS cascodes on the input pair's drains (note 15), which bring the
+read loop gain to 61 to 72 dB at every corner and mode. The same fit of
+the pattern bench then gives -0.18 % at tt, -0.24 % at ss_cold and
+-0.32 % at ff_hot, worst cells 0.66, 0.87 and 1.09 mV. The finite-gain
+share of that is about 0.04 % at tt. The rest is still open: at tt it is
+linear, and at ff_hot it is a step of about 1 mV that keeps the sign of
+the stored value above 125 mV.
 
-Figures: the 90 mV jump and the 3% share come from the startup bench at tt
-with the cell's plates probed (signoff sim, schematic); the line figures
-from signoff run, schematic.
+Figures: before the fix, the pattern bench at tt and ff_hot with the fit
+done outside the repository, and the loop bench (signoff sim), schematic.
+After the fix, signoff sim signoff/spuram.toml pattern at the three
+corners with the same fit, and the loop bench, schematic.
