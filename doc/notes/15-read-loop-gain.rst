@@ -14,10 +14,10 @@ the loop gain then tends to A2 C / Cgd.
 Fix: PMOS cascodes of the pair's own size (XMP1, XMP2) are placed between
 the pair's drains and the first-stage outputs, in the pair's well. Their
 gate vcasp comes from a copy of the triode foot in the OTA's cascode bias
-(XMC4, XMC5) and sits at 0.10 to 0.20 V. The cascodes leave the NMOS
-cascode and load less room than they need at ff_hot, where the
-first-stage output sat at 0.21 V in slow mode, so three more changes were
-needed:
+(XMC4, XMC5) and sits at 0.10 to 0.20 V. With the pair cascoded, the
+NMOS cascode and load set the first-stage gain, and at ff_hot they had too
+little room, because the first-stage output sat at 0.21 V in slow mode.
+Three more changes were needed:
 
 1. The second stage is 16/0.5 um at gm/ID 10 instead of 46/1 um, which
    lifts the first-stage output to 0.27 V at ff_hot in slow mode and
@@ -57,6 +57,22 @@ NMOS cascode XM6      279 / 105       311 / 117       125 / 139       167 / 157
 NMOS load XM4         127 / 110       189 / 130       146 / 144       219 / 170
 ====================  ==============  ==============  ==============  ==============
 
+The store-level rows after the fix are given in the following table, as
+tt / ss_cold / ff_hot. Start-up figures are the worst of both modes and of
+the ramped and the late start.
+
+==========================================  ========================  ==========
+Row                                         After the fix             Limit
+==========================================  ========================  ==========
+Read-back error, 10 MS/s (% FS)             0.082 / 0.110 / 0.120     0.4
+Read-back error, 2.5 MS/s (% FS)            0.075 / 0.107 / 0.217     0.4
+Worst cell of the DC pattern (mV)           0.66 / 0.87 / 1.09        8
+Output common mode after start-up (mV)      2.5 / 6.0 / 3.7           10
+First read-back after start-up (mV)         0.52 / 0.73 / 0.44        8
+Droop over 20 us (mV)                       0.024 / 0.017 / 1.15      4
+Power at 10 and 2.5 MS/s, tt (mW)           0.613 and 0.188           1.2, 0.4
+==========================================  ========================  ==========
+
 ff_hot in slow mode is the tight case. Its NMOS cascode sits 14 mV under
 Vdsat, and its read gain has 1.2 dB of margin.
 
@@ -65,10 +81,14 @@ feedback factor is lower than at the read's own time scale. At ff_hot in
 slow mode it is 0.31 at 1 kHz and 0.48 above 100 kHz. The OTA input
 accounts for 39 fF of the 229 fF difference per side (the pair's Cgd still
 sees the small swing left on the cascode source at 1 kHz). The rest comes
-from the row side of the summing node and was not traced further.
+from the row side of the summing node. It is nearly the same at ff and
+27 C (0.32 at 1 kHz), so it is not junction or channel leakage, and it was
+not traced further.
 
 Figures: the loop rows from signoff sim signoff/spuram.toml loop at tt,
-ss_cold and ff_hot, schematic, before and after the change. The headroom,
-the feedback factor and the OTA input capacitance come from copies of the
-loop deck with operating-point and AC probes added, schematic; these are
-design aids and are not in the repository.
+ss_cold and ff_hot, schematic, before and after the change, and the store-
+level rows from signoff sim of pattern, line_fast, line_slow, startup,
+startup_late and droop at the same corners, schematic. The headroom, the
+feedback factor and the OTA input capacitance come from copies of the loop
+deck with operating-point and AC probes added, schematic; these are design
+aids and are not in the repository.
