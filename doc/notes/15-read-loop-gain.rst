@@ -86,9 +86,9 @@ from the row side of the summing node. It is nearly the same at ff and
 not traced further.
 
 Figures: the loop rows from signoff sim signoff/spuram.toml loop at tt,
-ss_cold and ff_hot, schematic, before and after the change, and the store-
-level rows from signoff sim of pattern, line_fast, line_slow, startup,
-startup_late and droop at the same corners, schematic. The headroom, the
-feedback factor and the OTA input capacitance come from copies of the loop
-deck with operating-point and AC probes added, schematic; these are design
-aids and are not in the repository.
+ss_cold and ff_hot, schematic, before and after the change, and the
+store-level rows from signoff sim of pattern, line_fast, line_slow,
+startup, startup_late and droop at the same corners, schematic. The
+headroom, the feedback factor and the OTA input capacitance come from
+copies of the loop deck with operating-point and AC probes added,
+schematic; these are design aids and are not in the repository.
