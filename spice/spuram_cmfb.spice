@@ -28,7 +28,7 @@ XMC3  cstk   vcasn  vss   vss  sg13_lv_nmos w=0.6u  l=2u             ; OTA casco
 XMT   tail   pref   vdd   vdd  sg13_lv_pmos w=32u   l=1u   ng=4      ; 4 Iu tail
 XM1   cmc    sense  tail  tail sg13_lv_pmos w=16u   l=0.5u ng=2      ; gm/ID 16, 20 uA, 0.32 mS, sets the CM offset
 XM2   dump   vcm    tail  tail sg13_lv_pmos w=16u   l=0.5u ng=2      ; gm/ID 16, 20 uA, 0.32 mS
-XM5   cmc    vcasn  dcas  vss  sg13_lv_nmos w=21.2u l=1u   ng=4      ; two thirds of the OTA cascode
+XM5   cmc    vcasn  dcas  vss  sg13_lv_nmos w=18.4u l=1u   ng=4      ; 0.58 of the OTA cascode, centres the output CM
 XM3   dcas   cmc    vss   vss  sg13_lv_nmos w=12u   l=1u   ng=4      ; diode, 1/1.6 of each OTA load
 XM4   dump   dump   vss   vss  sg13_lv_nmos w=12u   l=1u   ng=4      ; matches XM3
 

@@ -23,9 +23,11 @@ Three more changes were needed:
    lifts the first-stage output to 0.27 V at ff_hot in slow mode and
    0.39 V in fast mode.
 2. The NMOS cascodes are 32/1 um at 1 uA/um and the loads 19.2/1 um in
-   3.2 um fingers, both with a lower Vdsat. The CMFB's diode, its dump
-   device and its cascode copy are scaled with them, so the loads stay at
-   1.6 times the CMFB diode and the balance of note 14 holds.
+   3.2 um fingers, both with a lower Vdsat. The CMFB's diode and its
+   dump device are scaled with them, so the loads stay at 1.6 times the
+   CMFB diode. Its cascode copy is 18.4/1 um, 0.58 of the OTA cascode,
+   which centres the output common mode between ss_cold and ff_hot as in
+   note 14.
 3. Both copies of the NMOS cascode bias (OTA and CMFB) use a 2.4/1 um
    diode and a 0.6/2 um foot, which puts the loads at 0.13 to 0.22 V.
 
@@ -40,9 +42,9 @@ and read configurations.
 Corner    Read DC gain, dB    Read DC gain, dB    DM margin, deg    CM margin, deg
           before              after               after             after
 ========  ==================  ==================  ================  ================
-tt        49.2 / 48.3         69.6 / 67.9         66.5 / 76.7       65.7 / 72.2
-ss_cold   50.6 / 49.5         71.6 / 69.5         67.1 / 76.6       69.8 / 75.6
-ff_hot    42.5 / 43.4         61.2 / 62.5         63.4 / 71.5       58.3 / 62.9
+tt        49.2 / 48.3         69.6 / 68.0         66.5 / 76.6       65.3 / 72.0
+ss_cold   50.6 / 49.5         71.6 / 69.5         67.0 / 76.5       69.4 / 75.5
+ff_hot    42.5 / 43.4         61.2 / 62.5         63.4 / 71.5       57.9 / 62.8
 ========  ==================  ==================  ================  ================
 
 The headroom of the first stage in the read configuration is given in the
@@ -64,12 +66,12 @@ the ramped and the late start.
 ==========================================  ========================  ==========
 Row                                         After the fix             Limit
 ==========================================  ========================  ==========
-Read-back error, 10 MS/s (% FS)             0.082 / 0.110 / 0.120     0.4
-Read-back error, 2.5 MS/s (% FS)            0.075 / 0.107 / 0.217     0.4
-Worst cell of the DC pattern (mV)           0.66 / 0.87 / 1.09        8
-Output common mode after start-up (mV)      2.5 / 6.0 / 3.7           10
+Read-back error, 10 MS/s (% FS)             0.082 / 0.110 / 0.118     0.4
+Read-back error, 2.5 MS/s (% FS)            0.075 / 0.107 / 0.212     0.4
+Worst cell of the DC pattern (mV)           0.65 / 0.86 / 1.06        8
+Output common mode after start-up (mV)      1.4 / 5.0 / 4.8           10
 First read-back after start-up (mV)         0.52 / 0.73 / 0.44        8
-Droop over 20 us (mV)                       0.024 / 0.017 / 1.15      4
+Droop over 20 us (mV)                       0.027 / 0.019 / 1.12      4
 Power at 10 and 2.5 MS/s, tt (mW)           0.613 and 0.188           1.2, 0.4
 ==========================================  ========================  ==========
 
