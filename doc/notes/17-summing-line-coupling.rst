@@ -41,13 +41,25 @@ vss                                       21.84        61.69
 ========================================  ===========  ===========
 
 With this row the pattern bench gives -1.19 %, and its worst cell 4.73 mV.
-Row tracking is 0.609 ns at ss_cold. About 0.6 % of the gain error is still
-over the schematic's. The bit line and the output weigh most per fF, and
-the idle cells' plates and lines add up to 5 fF, so the next step is to move
-the plate links and the cells' own switch strips further from the summing
-lines.
+Row tracking is 0.609 ns at ss_cold. With the OTA's input cascodes (note
+16) the gain error at tt is -0.85 % and the worst cell 3.44 mV, against
+the project's own bound of 0.15 %, which is therefore still open.
+
+Three design-aid runs of the extracted row at tt locate the rest. With the
+0.35 fF to the bit line and the 0.13 fF to the output moved to vss, the
+gain error is -0.42 %. With every wire capacitance from a summing node to a
+net other than vss and vdd moved there, it is -0.31 %, which is the share
+of the switches' own parasitics. The bit line starts each read at the
+previous read's value, so its share is twice the output's in the
+alternating pattern. Both shares are differential and cancel against
+capacitance of the same size from each summing node to the opposite bit
+line and output. With 0.35 fF from sump to bln and 0.75 fF from sump to
+outn, mirrored on sumn, the gain error is -0.11 % and the worst cell
+0.62 mV. That neutralizing capacitance is not drawn yet.
 
 Figures: couplings from signoff extract of the row, before and after,
 extracted. Gain errors and worst cell from signoff sim of the pattern bench
-at tt, extracted row. Tracking from signoff run of the row's configuration,
+at tt, extracted row. The runs with capacitance moved or added are the
+pattern deck of that signoff sim run again by ngspice with the extracted
+netlist edited, design aids that are not kept. Tracking from signoff run of the row's configuration,
 extracted.

@@ -1,4 +1,4 @@
-.. 15-read-loop-gain.rst   read-loop gain short of 60 dB
+.. 16-read-loop-gain.rst   read-loop gain short of 60 dB
 
 Read-loop gain short of 60 dB
 =============================

@@ -1,4 +1,4 @@
-.. 20-release-order-cover.rst   a cover of the release order that could not fail
+.. 18-release-order-cover.rst   a cover of the release order that could not fail
 
 A cover of the release order that could not fail
 ================================================
