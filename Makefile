@@ -64,7 +64,7 @@ check: setup test signoff
 # figures apart. SWEEP_JOBS runs of SWEEP_CORES cores each go at once.
 SWEEP_JOBS   ?= 4
 SWEEP_CORES  ?= 2
-SWEEP_BENCH  := line_fast line_slow pattern startup_late
+SWEEP_BENCH  := line_fast line_slow pattern startup_late loop row_track
 CROSSED      := sf_low_cold sf_low_hot sf_high_cold sf_high_hot \
                 fs_low_cold fs_low_hot fs_high_cold fs_high_hot \
                 ss_low_hot ff_low_cold ss_cold_passives_bcs ff_hot_passives_wcs

@@ -204,14 +204,17 @@ def average_power_mw(table, vdd):
 # ----------------------------------------------------------------------------
 
 def phase_margin_deg(frequency, gain_db, phase_deg):
-    """Phase margin of a loop gain that is positive at low frequency: 180
-    plus its unwrapped phase where the magnitude first falls through 0 dB."""
+    """Phase margin of a loop gain that is positive at low frequency, with
+    its real part above zero there: 180 plus its unwrapped phase where the
+    magnitude first falls through 0 dB. A leakage zero under the lowest
+    frequency can lift that phase well above zero, and an inverted loop
+    sits near 180 degrees."""
     phase = np.degrees(np.unwrap(np.radians(phase_deg)))
     phase = phase - 360.0 * round(phase[0] / 360.0)
     below = np.nonzero(gain_db < 0)[0]
     if gain_db[0] <= 0:
         raise MeasureError("loop gain below 0 dB at the lowest frequency")
-    if abs(phase[0]) > 45.0:
+    if abs(phase[0]) >= 90.0:
         raise MeasureError("loop gain not positive at the lowest frequency")
     if below.size == 0:
         raise MeasureError("loop gain never falls through 0 dB")

@@ -164,6 +164,25 @@ def test_phase_margin_rejects_inverted_loop():
         measure.phase_margin_deg(frequency, gain_db, phase_deg + 180.0)
 
 
+def test_phase_margin_with_a_leakage_zero_at_the_bottom():
+    # a zero at 1 kHz and a pole at 2 kHz lift the phase at the lowest
+    # frequency to about +17 degrees, and the loop is still positive
+    def loop(frequency):
+        return 2000.0 * (1 + 1j * frequency / 1e3) / (
+            (1 + 1j * frequency / 2e3) * (1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e8))
+
+    frequency = np.logspace(2, 10, 801)
+    response = loop(frequency)
+    gain_db = 20 * np.log10(np.abs(response))
+    margin, crossing = measure.phase_margin_deg(frequency, gain_db, np.degrees(np.angle(response)))
+    fine = np.logspace(7, 9, 200001)
+    exact_f = fine[np.argmin(np.abs(np.abs(loop(fine)) - 1))]
+    assert crossing == pytest.approx(exact_f, rel=0.02)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(loop(exact_f))), abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency, gain_db, np.degrees(np.angle(-response)))
+
+
 def test_phase_margin_needs_crossing():
     frequency = np.logspace(2, 4, 11)
     with pytest.raises(measure.MeasureError):
