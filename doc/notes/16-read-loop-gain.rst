@@ -32,7 +32,8 @@ Three more changes were needed:
    diode and a 0.6/2 um foot, which puts the loads at 0.13 to 0.22 V.
 
 Longer loads were tried and dropped, because the larger gate load on cmc
-took the common-mode phase margin at ff_hot down to 47.7 degrees.
+took the common-mode phase margin at ff_hot down to 47.7 degrees. Wider
+cascodes gained nothing.
 
 The loop figures before and after the fix are given in the following
 table, as slow / fast mode. The phase margins are the worst of the write
@@ -94,3 +95,16 @@ startup, startup_late and droop at the same corners, schematic. The
 headroom, the feedback factor and the OTA input capacitance come from
 copies of the loop deck with operating-point and AC probes added,
 schematic; these are design aids and are not in the repository.
+
+With the drawn row the loop bench reads 57.2 dB in slow mode and 57.7 dB
+in fast mode at ff_hot, against 60.1 and 62.0 dB with the same row's
+schematic, and 65.8 dB or more at tt and ss_cold. In the read
+configuration the summing nodes have no DC path but leakage, so their
+level comes from the bench's transient start: 0.38 V with the extracted
+row against 0.47 V with the schematic, and at ff_hot the loop's phase at
+1 kHz is lifted to +49 degrees by a zero below it. In a read the summing
+nodes start from the reset level near vcm. The row of the project's own on
+this figure stays open (signoff/pending).
+
+Figures, drawn row: signoff sim signoff/spuram.toml loop at tt, ss_cold
+and ff_hot, extracted row, and at ff_hot with --schematic, 2026-12-20.
