@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst   spuram analog line store, first-cut datasheet
+.. datasheet.rst   spuram analog line store datasheet
 .. ----------------------------------------------------------------------------
 
 =======================================
@@ -20,7 +20,9 @@ plate at the common-mode level behind a bottom-plate switch, which opens
 after the feedback switch and before the select switch.
 
 The store is built from four blocks and a top level in hand-written SPICE,
-with the access sequencer in SystemVerilog.
+with the access sequencer in SystemVerilog. The row is drawn and simulated
+from its extraction, while the OTA, the CMFB amplifier and the bias stay
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,10 @@ with the access sequencer in SystemVerilog.
    * - Block
      - Contents
    * - spuram_ota
-     - two-stage fully differential Miller OTA, PMOS input pair, cascoded
-       first-stage loads, 1 pF Miller capacitors with 1.5 kohm rppd
-       nulling resistors, Iu/10 bleed into each first-stage output
+     - two-stage fully differential Miller OTA, PMOS input pair with PMOS
+       cascodes on its drains, cascoded first-stage loads, 1 pF Miller
+       capacitors with 1.5 kohm rppd nulling resistors, Iu/10 bleed into
+       each first-stage output
    * - spuram_cmfb
      - 220 kohm rhigh sense resistors with 100 fF bypass, PMOS error pair
        at 4 Iu, cascoded diode output cmc
@@ -39,9 +42,9 @@ with the access sequencer in SystemVerilog.
        trimmed PMOS reference (12 + code)/16
    * - spuram_row
      - sixteen cells, input, output and feedback transmission gates, and
-       every switch driver with its ordering delays
+       every switch driver with its ordering delays, drawn as a unit array
    * - spuram_core
-     - the four blocks and the estimated wire loads
+     - the four blocks and the estimated wire loads outside the row
    * - spuram_sequencer
      - write and read bursts of sixteen slots from an 80 MHz clock
 
@@ -49,8 +52,8 @@ with the access sequencer in SystemVerilog.
 ======
 
 The pins of spuram_core and of the sequencer are listed in the following
-table. The row also brings out its bit lines (blp, bln) so that the level
-above holds their estimated wire load until the row is drawn.
+table. The row also brings out its bit lines (blp, bln), labelled on metal,
+so that benches reach them on the extracted row.
 
 .. list-table::
    :header-rows: 1
@@ -155,11 +158,14 @@ the write is taken.
 5 Electrical characteristics
 ============================
 
-The figures below come from the schematic (transistors with the kit's
-resistors and capacitors and the estimated wire loads, the sequencer RTL in
-d_cosim), made by ``signoff run signoff/spuram.toml`` on 2026-12-19. The
-noise estimate from .noise is included in the error rows. Nothing here comes
-from an extracted layout or from the model, neither of which exists yet.
+The figures below come from the whole store with the row extracted from
+its layout (capacitance only) and the OTA, CMFB and bias as schematics, the
+sequencer RTL in d_cosim, made by ``signoff run signoff/spuram.toml`` on
+2026-12-20. The loop rows come from ``signoff sim signoff/spuram.toml loop``
+at the same corners on the same day, after the loop measurement's test of a
+positive loop was corrected. The noise estimate from .noise is included in
+the error rows. Nothing here comes from the model, which does not exist
+yet. The specification's rows are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -171,94 +177,152 @@ from an extracted layout or from the model, neither of which exists yet.
      - ff_hot
    * - RMS error at 10 MS/s (% FS)
      - 0.4
-     - 0.193
-     - 0.204
-     - 0.285
+     - 0.164
+     - 0.167
+     - 0.155
    * - RMS error at 2.5 MS/s (% FS)
      - 0.4
-     - 0.167
-     - 0.180
-     - 0.367
+     - 0.285
+     - 0.270
+     - 0.313
    * - Worst cell of the DC pattern (mV)
      - 8
-     - 1.93
-     - 2.01
-     - 2.60
+     - 3.44
+     - 3.22
+     - 3.53
    * - Droop over 20 us (mV)
      - 4
-     - 0.022
-     - 0.021
-     - 1.12
+     - 0.23
+     - 0.17
+     - 0.81
    * - Differential phase margin, worst of write and read (deg), slow / fast
      - 55
-     - 70.2 / 80.0
-     - 70.8 / 80.2
-     - 66.6 / 73.8
+     - 65.3 / 74.8
+     - 65.5 / 74.1
+     - 62.3 / 69.9
    * - Common-mode phase margin, worst of write and read (deg), slow / fast
      - 55
-     - 66.2 / 73.3
-     - 71.0 / 78.1
-     - 60.2 / 66.2
+     - 64.9 / 71.9
+     - 69.1 / 76.1
+     - 57.5 / 62.8
    * - Output common mode after start-up (mV), slow / fast
      - 10
-     - 1.0 / 0.1
-     - 3.3 / 4.4
-     - 5.1 / 4.7
+     - 0.9 / 1.4
+     - 5.0 / 4.7
+     - 4.5 / 4.8
    * - First read-back after start-up (mV), slow / fast
      - 8
-     - 1.41 / 1.54
-     - 1.51 / 1.63
-     - 2.00 / 1.88
+     - 0.50 / 0.53
+     - 0.67 / 0.72
+     - 0.18 / 0.14
    * - Power at 10 MS/s (mW)
      - 1.2
-     - 0.609
-     - 
-     - 
+     - 0.615
+     -
+     -
    * - Power at 2.5 MS/s (mW)
      - 0.4
-     - 0.187
-     - 
-     - 
+     - 0.188
+     -
+     -
 
 The pedestal, mean plus and minus three sigma over 30 fixed-seed mismatch
-samples at tt, lies between -0.56 and +0.64 mV against a limit of 6 mV. The
-own rows of the project hold too: a select edge 2 ns late moves the stored
-value by less than 1 nV, and a start with both outputs and both summing
-nodes at vdd and ibias arriving after the supply recovers to the same common
-mode and read-back as the ramped start-up, at every corner and in both
-modes.
+samples at tt, lies between -1.90 and -0.27 mV for a cell written at 0 V,
+between -2.44 and -1.37 mV at +375 mV and between +2.80 and +4.04 mV at
+-375 mV, against a limit of 6 mV.
 
-The noise estimate is 0.35 to 0.42 mV RMS differential: kT/C and switch
+The rows of the project's own are given in the following table. The start
+from outputs and summing nodes at vdd with ibias late gives the same
+figures as the ramped start-up within 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - One cell written at +375 mV and read back (mV)
+     - 1.5
+     - 0.67
+     - 0.86
+     - 0.26
+   * - Change of a +375 mV cell from one read to the next (%)
+     - 0.1
+     - 0.094
+     - 0.082
+     - 0.044
+   * - Gain error of the DC pattern, straight-line fit (%)
+     - 0.15
+     - -0.85
+     - -0.81
+     - -0.84
+   * - Read-loop gain at 1 kHz (dB), slow / fast
+     - 60
+     - 68.1 / 65.8
+     - 70.3 / 67.5
+     - 57.2 / 57.7
+
+The last two rows are not met and are listed in signoff/pending. The gain
+error comes from charge that reaches the summing node during a read from
+nets that move while it is read, above all the bit line, which starts each
+read at the previous read's value (doc/notes, summing-line coupling). The
+read-loop gain at ff_hot is taken at 1 kHz from an operating point in which
+the floating summing nodes sit at 0.38 V (doc/notes, read-loop gain).
+
+The noise estimate is 0.33 to 0.44 mV RMS differential: kT/C and switch
 noise sampled in the write phase and OTA noise in the read phase, each
 integrated from 100 kHz to 10 GHz. Below 100 kHz the write and the read of
 one cell cancel the noise as a correlated double sample.
 
-6 Typical curves
+6 Layout
+========
+
+The row is drawn by layout/spuram_row.py as a unit array of sixteen cells,
+27.5 um apart, with the input, output and feedback switches at one end. It
+measures 485.9 um by 55.1 um (26,770 um2) and carries 1.9 pF of wiring
+capacitance in its extraction. Each cell's capacitor pair is four 100 fF
+cap_cmim units in a common-centroid quad, p on one diagonal and n on the
+other, and the two halves of every cell and of the switch end are mirror
+images about the row's axis. No dummy units are drawn, because a value is
+written and read on its own pair, so only p against n in one quad must
+match. Each summing line runs on Metal4 of minimum width over a grounded
+Metal3 band, which keeps its coupling to nets that move during a read to
+6.7 fF per side. The row passes the kit's DRC with no error and matches its
+schematic in LVS (``signoff run signoff/spuram_row.toml``). Its tracking
+time constant from the pins into a held summing node, taken at 0.6 to
+0.65 V per side, is 0.32 ns at tt, 0.61 ns at ss_cold and 0.23 ns at ff_hot
+against a bound of 0.62 ns.
+
+.. image:: spuram_row_layout.png
+
+7 Typical curves
 ================
 
-The read-back of a line at 10 MS/s at tt is shown below. The error follows
-the sample with the opposite sign, a gain error of about -0.4% that
-dominates the error rows at every corner. It comes from the select switch's
-charge moving the floating cell in hold, which the bottom-plate switch's
-junction carries into the sample (doc/notes, read-back gain error).
+The read-back of a line at 10 MS/s at tt is shown below. The largest
+errors follow a large change of the bit line between two reads, cell 0
+above all, whose read starts with the bit line at the last written level.
 
 .. image:: line_fast_tt.png
 
 The loop gains at 10 MS/s at tt, from Middlebrook's double injection at the
-OTA outputs, are shown below. Below about 50 kHz the read configuration
-reads lower than the write, because its operating point comes from a
-transient start with the summing nodes held only by the cell's charge.
+OTA outputs, are shown below.
 
 .. image:: loop_tt.png
 
 Both figures are made by ``python3 doc/plots.py RUN_FOLDER LOOP_FOLDER`` from
-the tt folders of line_fast and loop (speed 1) of a sign-off run.
+the tt folders of line_fast (signoff run) and loop (speed 1, signoff sim)
+named in section 5.
 
-7 What was run and what was not
+8 What was run and what was not
 ===============================
 
-Run: every bench of signoff/spuram.toml at tt, ss_cold and ff_hot, both
-modes where a row asks for them, and 30 mismatch samples of the pedestal at
-tt. Not run: the sf and fs corners, mismatch beyond the pedestal, trim codes
-other than 4, the model, the sequencer's own bench, its reset test and its
-flow, and any layout. The open rows are listed in signoff/pending.
+Run: every bench of signoff/spuram.toml at tt, ss_cold and ff_hot with the
+extracted row, both modes where a row asks for them, 30 mismatch samples of
+the pedestal at tt, the row's own configuration (DRC, LVS, extraction and
+tracking at the three corners), and the planted faults. The crossed corners
+and the mismatch runs outside CI are recorded in corners.rst and
+mismatch.rst. Not run: trim codes other than 4, the model, the sequencer's
+own bench, its reset test and its flow. The open rows are listed in
+signoff/pending.

@@ -33,7 +33,7 @@ def line_figure(folder, vdd, out):
     bottom.bar(cells, 1e3 * (vout - vin))
     bottom.set_ylabel("error (mV)")
     bottom.set_xlabel("cell")
-    figure.suptitle("Line at 10 MS/s, 1.1035 MHz tone, schematic, tt", fontsize=10)
+    figure.suptitle("Line at 10 MS/s, 1.1035 MHz tone, extracted row, tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -59,7 +59,7 @@ def loop_figure(folder, out):
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_ylim(-270, 45)
     phase_axis.set_xlabel("frequency (Hz)")
-    figure.suptitle("Loop gain at 10 MS/s, schematic, tt", fontsize=10)
+    figure.suptitle("Loop gain at 10 MS/s, extracted row, tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

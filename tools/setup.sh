@@ -19,7 +19,7 @@ python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # Tools of the chip image, which no registry serves
 status=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup.sh: $tool not found" >&2
         status=1

@@ -26,27 +26,33 @@ cancel.
 
 ## 1 Results
 
-The figures below are from the schematic (transistors, kit resistors and
-capacitors, estimated wire loads) with the sequencer RTL in d_cosim, made by
-`signoff run signoff/spuram.toml` on 2026-12-19, and show typical (tt,
-1.2 V, 27 C). The same run at ss_cold and ff_hot is in section 5 of
-[doc/datasheet.rst](doc/datasheet.rst).
+The figures below are from the whole store with the row extracted from its
+layout (capacitance only), the OTA, CMFB and bias as schematics (kit
+resistors and capacitors, estimated wire loads outside the row) and the
+sequencer RTL in d_cosim, made by `signoff run signoff/spuram.toml` on
+2026-12-20, and show typical (tt, 1.2 V, 27 C). The loop rows come from
+`signoff sim signoff/spuram.toml loop` on the same day. The same runs at
+ss_cold and ff_hot are in section 5 of [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| Read-back error, 10 MS/s (line_fast) | 0.193 % FS | 0.4 % FS |
-| Read-back error, 2.5 MS/s (line_slow) | 0.167 % FS | 0.4 % FS |
-| Worst cell of the DC pattern (pattern) | 1.93 mV | 8 mV |
-| Pedestal, mean plus three sigma of 30 samples | 0.64 mV | 6 mV |
-| Phase margin, differential loop, worst mode | 70.2 deg | 55 deg |
-| Phase margin, common-mode loop, worst mode | 66.2 deg | 55 deg |
-| Output common mode after start-up, worst mode | 1.0 mV | 10 mV |
+| Read-back error, 10 MS/s (line_fast) | 0.164 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.285 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 3.44 mV | 8 mV |
+| Pedestal, mean minus three sigma of 30 samples | -1.90 mV | -6 mV |
+| Phase margin, differential loop, worst mode | 65.3 deg | 55 deg |
+| Phase margin, common-mode loop, worst mode | 64.9 deg | 55 deg |
+| Output common mode after start-up, worst mode | 1.4 mV | 10 mV |
 | Power at 10 MS/s | 0.61 mW | 1.2 mW |
 | Power at 2.5 MS/s | 0.19 mW | 0.4 mW |
 
 Every row of the specification that has its bench is met at tt, ss_cold
-and ff_hot in that run. The parts not built yet are listed in
-[signoff/pending](signoff/pending), which CI prints.
+and ff_hot in those runs, with the row extracted. Two rows of the project's
+own are not met (the DC pattern's gain error, -0.85 % against 0.15 %, and
+the read-loop gain at ff_hot, 57.2 dB against 60 dB), and the parts not
+built yet are listed in [signoff/pending](signoff/pending), which CI prints.
+The drawn row passes DRC and LVS in its own configuration,
+`signoff/spuram_row.toml`.
 
 ## 2 Commands
 
@@ -61,7 +67,7 @@ signoff/:
     make check
 
 Both install what they need first (`tools/setup.sh`: Debian and PyPI
-packages). The chip image provides ngspice 45 with d_cosim, Icarus Verilog,
+packages). The chip image provides ngspice 45 with d_cosim, Icarus Verilog, KLayout,
 the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, which no registry serves.
 
 ## 3 Sign-off
@@ -81,6 +87,6 @@ pending list.
 | layout/ | spuram_row.py, which draws the row as a unit array, and the script of its picture |
 | benches/ | ngspice decks of every row, and the Python that measures them |
 | gmid/ | the gm/ID sweep and the script that makes its tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, run times and design notes |
-| tests/ | unit tests of the measurements, with their cases |
+| signoff/ | the sign-off configurations of the store and of the drawn row, their locked limits, the pending list, and the crossed-corner and mismatch sweeps (signoff/sweeps/, run by `make corners` and `make mismatch`, outside CI) |
+| doc/ | datasheet, design review table, sweep results, run times and design notes |
+| tests/ | unit tests of the measurements, with their cases, and the planted faults (tests/faults/) |
