@@ -67,8 +67,9 @@ signoff/:
     make check
 
 Both install what they need first (`tools/setup.sh`: Debian and PyPI
-packages). The chip image provides ngspice 45 with d_cosim, Icarus Verilog, KLayout,
-the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, which no registry serves.
+packages). The chip image provides ngspice 45 with d_cosim, Icarus Verilog,
+KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, which no
+registry serves.
 
 ## 3 Sign-off
 
