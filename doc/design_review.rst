@@ -33,8 +33,9 @@ the runs named in section 2 of the datasheet.
      - Bottom-plate switch in each cell, opened after fb and before sel. The
        sample is held on the bottom plate at vcm.
      - line_fast, line_slow and pattern at every corner, and single_high
-       (one cell at +375 mV, read-back error at most 1.5 mV), which the
-       planted fault with the cell's chains exchanged must fail.
+       (one cell at +375 mV, read-back error at most 1.5 mV, 0.26 to
+       0.86 mV), which the planted fault with the cell's chains exchanged
+       fails (15.6 mV at tt). Met with the extracted row.
    * - R2
      - A one-tick read reset after a tick of open loop left 3 mV RMS of the
        previous level in the next read.
@@ -49,8 +50,9 @@ the runs named in section 2 of the datasheet.
      - blocks row 5
      - Feedback switch of minimum length and the least width that holds
        55 degrees at ss_cold.
-     - loop, write configuration, both modes, every corner (at least 66
-       degrees); pedestal mismatch run for its charge. Both met.
+     - loop, write configuration, both modes, every corner (at least 62
+       degrees with the extracted row); pedestal mismatch run for its
+       charge. Both met.
    * - R4
      - Idle cells loaded the summing node with 270 to 320 fF.
      - costs margin
@@ -60,7 +62,8 @@ the runs named in section 2 of the datasheet.
      - The tracking budget left out the bit line.
      - costs margin
      - tau = R_in (C_bl + C) + (R_sel + R_bot) C at most 0.62 ns.
-     - line_fast and line_slow at ss_cold.
+     - line_fast and line_slow at ss_cold, and row_track on the drawn row
+       (0.61 ns at ss_cold, bound 0.62 ns).
    * - R6
      - Benches with a running clock through holds and ramps cost 290 to 400
        CPU minutes.
@@ -74,7 +77,8 @@ the runs named in section 2 of the datasheet.
      - blocks row 4
      - Sample held at vcm behind the bottom-plate switch; the bench holds
        the bit line at the opposite full scale.
-     - droop at every corner; 1.1 mV at ff_hot, met.
+     - droop at every corner; 0.81 mV at ff_hot with the extracted row,
+       met.
    * - R8
      - A resistor-defined bias raised the currents threefold at ff_hot and
        cut the gain to about 50 dB.
@@ -110,9 +114,11 @@ the runs named in section 2 of the datasheet.
      - blocks rows 1, 2
      - PMOS cascodes on the input pair's drains. Read-loop DC gain of at
        least 60 dB at every corner and mode.
-     - loop prints the read DC gain and the summing nodes' common mode;
-       pattern fits a straight line (gain error within 0.15 %); reread
-       (change per read within 0.1 %).
+     - loop prints the read gain and the summing nodes' common mode, 65.8
+       dB or more at tt and ss_cold, 57.2 dB at ff_hot with the extracted
+       row (60.1 dB schematic), open; reread, 0.094 % per read at most,
+       met; pattern's straight-line fit, -0.85 % against 0.15 %, open,
+       from the summing node's coupling in the drawn row (doc/notes).
    * - V2
      - pedestal_late wrote 0 V into a symmetric circuit, so its figure was
        zero whatever the order of bot and sel, and a late sel pin released
@@ -128,7 +134,8 @@ the runs named in section 2 of the datasheet.
      - Cells at -375, 0 and +375 mV in one run; the 0 V cell keeps the
        specification's row and the other two have rows of the project's
        own with the same limit and statistic.
-     - pedestal over 30 fixed-seed samples at tt.
+     - pedestal over 30 fixed-seed samples at tt; every level within
+       4.1 mV, met.
    * - W1
      - Without a cascode the read loop gain tends to A2 C / Cgd as the
        first-stage gain grows, about 51 dB at tt.
@@ -149,7 +156,8 @@ the runs named in section 2 of the datasheet.
      - costs margin
      - Bottom-plate switches back to their tracking width; tau measured at
        0.6 to 0.65 V per side.
-     - row_track on the drawn row, at every corner, at most 0.62 ns.
+     - row_track on the drawn row, at every corner, at most 0.62 ns; 0.61
+       ns at ss_cold, met.
    * - W4
      - A late sel pin delays bot and sel together, a schematic-only patch
        breaks LVS once the row is drawn, and a probed inner net is lost
@@ -158,7 +166,8 @@ the runs named in section 2 of the datasheet.
      - The fault is caught on single_high's absolute figure, patches the
        schematic and the layout script together, and every probed inner
        net is labelled in the row's top cell.
-     - the planted circuit fault in signoff/spuram.toml.
+     - the planted circuit fault in signoff/spuram.toml, caught by
+       single_high; fbn and cell 0's plates are labelled in the row.
    * - W5
      - The agreement row cannot see a parameter fault, because the model
        follows the faulted circuit, and sel released in the tick in which
