@@ -35,7 +35,7 @@ the runs named in section 2 of the datasheet.
      - line_fast, line_slow and pattern at every corner, and single_high
        (one cell at +375 mV, read-back error at most 1.5 mV, 0.26 to
        0.86 mV), which the planted fault with the cell's chains exchanged
-       fails (15.6 mV at tt). Met with the extracted row.
+       fails (16.7 to 19.2 mV, signoff run). Met with the extracted row.
    * - R2
      - A one-tick read reset after a tick of open loop left 3 mV RMS of the
        previous level in the next read.

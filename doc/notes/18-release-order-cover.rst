@@ -13,7 +13,10 @@ error to 1.5 mV at every corner. With the cell's chains exchanged, so that
 the select switch opens one delay unit before the bottom-plate switch, the
 figure at tt went from 1.93 mV to 20.8 mV, because the select switch's
 signal-dependent charge is then stored with the sample. The planted
-circuit fault makes the same exchange.
+circuit fault makes the same exchange in the schematic and the layout, and
+with the extracted row and the cascoded OTA it gives 16.7 to 19.2 mV at the
+three corners (signoff run, 2026-12-20), against 0.26 to 0.86 mV without
+it.
 
 Figures: signoff sim single_high at tt, schematic, before the OTA's input
 cascodes, on the tree as built and on a copy with the exchange (a design
