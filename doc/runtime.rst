@@ -9,62 +9,66 @@ spuram bench run time
 1 Benches at tt
 ===============
 
-The CPU time of each bench at tt is given in the following table, taken with
-``time signoff sim signoff/spuram.toml BENCH --corner tt`` on the 8-core
-development machine on 2026-12-19, one ngspice thread per run, before the
-last changes to the bias block and the bottom-plate switches, which move
-no bench's length. The store has
-about 520 PSP devices and costs about 20 ms of CPU per time point.
+The time of each bench's run at tt is given in the following table, with
+the row extracted. It is the span from a run's first file to its last in
+the folders of ``signoff run signoff/spuram.toml`` on the 8-core
+development machine on 2026-12-20, with one ngspice thread per run and
+eight runs at a time, so it stands for the run's CPU time. The store has
+about 530 PSP devices and 2,300 extracted wiring capacitors.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs at tt
-     - CPU time
+     - Time
    * - pattern
      - 1
-     - 3 min 46 s
+     - 5 min 48 s
    * - line_fast (transient and .noise)
      - 1
-     - 4 min 52 s
+     - 6 min 33 s
    * - line_slow (transient and .noise)
      - 1
-     - 6 min 32 s
+     - 9 min 51 s
    * - pedestal
      - 30 mismatch samples
-     - 13 min 46 s
-   * - pedestal_late
+     - 34 min 23 s, 60 to 72 s each
+   * - single_high
      - 1
-     - 44 s
+     - 37 s
+   * - reread
+     - 1
+     - 58 s
    * - droop
      - 1
-     - 53 s
+     - 1 min 20 s
    * - loop
      - 2 (both modes)
-     - 2 min 4 s
+     - 4 min 43 s
    * - startup
      - 2 (both modes)
-     - 1 min 15 s
+     - 1 min 46 s
    * - startup_late
      - 2 (both modes)
-     - 1 min 12 s
+     - 1 min 29 s
 
 2 Whole run
 ===========
 
-``signoff run signoff/spuram.toml`` over the three corners took 9 min 49 s
-of wall time and 74 min 22 s of CPU on 8 cores (2026-12-19), and the whole
-of .ci/run on a clean clone with an empty HOME took 13 min 5 s. On 2 cores
-the simulations need about 38 minutes, within the 200 CPU minutes that
-the budget allows and the 120 minutes of CI. No planted fault is run yet, so
-the fault reruns are not in these figures.
+``signoff run signoff/spuram.toml`` over the three corners, with its planted
+fault (single_high rerun at the three corners on a patched copy), took
+17 min 33 s of wall time and 127 min 29 s of CPU on 8 cores (2026-12-20).
+The row's own configuration adds DRC, LVS, extraction and three runs of
+row_track of about 75 s each. On 2 cores the simulations need about 70
+minutes, within the 200 CPU minutes that the budget allows and the 120
+minutes of CI.
 
 3 Where the time goes
 =====================
 
-The clock is gated off during holds and ramps, so the 20 us hold of droop and
-the 10 us ramp of startup cost little. A burst costs about 45 time points per
-12.5 ns tick, most of them at the clock and switch edges. Each line bench
-adds two .noise runs whose operating points come from a 2 us transient
-start, about 40 s of CPU each.
+The 30 pedestal samples, each writing and reading three cells, take more
+than a quarter of the run. The clock is gated off during holds and ramps,
+so the 20 us hold of droop and the 10 us ramp of startup cost little. Each
+line bench adds two .noise runs whose operating points come from a 2 us
+transient start.
