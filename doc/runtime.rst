@@ -14,7 +14,7 @@ the row extracted. It is the span from a run's first file to its last in
 the folders of ``signoff run signoff/spuram.toml`` on the 8-core
 development machine on 2026-12-20, with one ngspice thread per run and
 eight runs at a time, so it stands for the run's CPU time. The store has
-about 530 PSP devices and 2,300 extracted wiring capacitors.
+690 PSP devices and 2,220 extracted wiring capacitors.
 
 .. list-table::
    :header-rows: 1
