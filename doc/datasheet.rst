@@ -323,6 +323,11 @@ extracted row, both modes where a row asks for them, 30 mismatch samples of
 the pedestal at tt, the row's own configuration (DRC, LVS, extraction and
 tracking at the three corners), and the planted faults. The crossed corners
 and the mismatch runs outside CI are recorded in corners.rst and
-mismatch.rst. Not run: trim codes other than 4, the model, the sequencer's
+mismatch.rst. At the twelve crossings every locked row was met, the row's
+tracking too, and only the two open rows of the project's own missed; one
+start-up read-back of 0.19 mV was refused there as a figure without its
+unit, which the configuration now marks as printed in mV. Under mismatch
+one of ten start-ups at tt ended 10.3 mV from vcm in each mode against
+10 mV (doc/notes, output common mode under mismatch). Not run: trim codes other than 4, the model, the sequencer's
 own bench, its reset test and its flow. The open rows are listed in
 signoff/pending.
