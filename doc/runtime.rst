@@ -60,9 +60,11 @@ eight runs at a time, so it stands for the run's CPU time. The store has
 fault (single_high rerun at the three corners on a patched copy), took
 17 min 33 s of wall time and 127 min 29 s of CPU on 8 cores (2026-12-20).
 The row's own configuration adds DRC, LVS, extraction and three runs of
-row_track of about 75 s each. On 2 cores the simulations need about 70
-minutes, within the 200 CPU minutes that the budget allows and the 120
-minutes of CI.
+row_track of about 75 s each. The whole of .ci/run on a clean clone with an
+empty HOME, both configurations and their faults included, took 23 min 3 s
+of wall time and 154 min 48 s of CPU on 8 cores (2026-12-20). On 2 cores
+that is about 80 minutes, within the 200 CPU minutes that the budget allows
+and the 120 minutes of CI.
 
 3 Where the time goes
 =====================
