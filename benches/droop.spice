@@ -12,6 +12,7 @@
 * Timing
 * ----------------------------------------------------------------------------
 .param tick      = 12.5n
+.param seq_skew  = 0
 .param e0        = 1.5u
 .param cut1      = {e0 + 17*tick}
 .param r1        = {e0 + 20*tick}

@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * The deck that includes this sets .param m, the ticks of a slot position
 * (1 fast, 4 slow), and .param speed_level, and drives srcp and srcn.
+* The sequencer's outputs carry the skew bound of its flow (flow bench).
+.param seq_skew = 0.1n
 .include $ROOT/benches/store.spice
 .include $ROOT/benches/sequencer.spice
 

@@ -2,6 +2,7 @@
 * pedestal.spice   0, +375 and -375 mV written into cells 0 to 2
 * ----------------------------------------------------------------------------
 .param e0          = 1.5u
+.param seq_skew    = 0
 .param m           = 1
 .param cells       = 3
 .param reads       = 1

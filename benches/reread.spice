@@ -10,6 +10,7 @@
 .param reads       = 3
 .param t_cm        = {e0 - 10n}
 .param rst_release = 5n
+.param seq_skew    = 0.1n
 
 Vdd    vdd     0  {vdd}
 Iib    vdd     ibias  10u

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * The deck that includes this sets .param e0, m (1 fast, 4 slow), cells, the
 * slots of each burst, reads, the number of read bursts, rst_release and
-* t_cm, the time at which the output common mode is taken before any access.
+* t_cm, the time at which the output common mode is taken before any access,
+* and seq_skew, the sequencer's output skew.
 * It provides vdd, ibias, vcmsrc, srcp, srcn and speed, and runs .tran to
 * tstop, with uic and e0 of 1.5 us where the supply is up from the start.
 * e0 is a whole number of ticks. Every burst is cut after its last cell by

@@ -5,6 +5,7 @@
 * signal-dependent charge in the sample, which only a level away from zero
 * shows.
 .param e0          = 1.5u
+.param seq_skew    = 0
 .param m           = 1
 .param cells       = 1
 .param reads       = 1

@@ -5,6 +5,7 @@
 * The output common mode is taken at 14 us, before any access, and cell 0 is
 * written and read from 15 us.
 .param e0          = 15u
+.param seq_skew    = 0
 .param m           = {4 - 3*speed}
 .param t_cm        = 14u
 .param cells       = 1

@@ -6,6 +6,7 @@
 * to 2 us, reset is released at 5 us, the output common mode is taken at
 * 7 us, and cell 0 is written and read from 8 us.
 .param e0          = 8u
+.param seq_skew    = 0
 .param m           = {4 - 3*speed}
 .param t_cm        = 7u
 .param cells       = 1
