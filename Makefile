@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/spuram.toml
 BUILD   := build
 
-.PHONY: all setup gmid layout test line signoff check corners mismatch clean
+.PHONY: all setup logic gmid layout test line signoff check corners mismatch clean
 
-all: $(BUILD)/spuram_sequencer.vvp gmid layout
+all: $(BUILD)/spuram_sequencer.vvp logic gmid layout
 
 setup:
 	bash tools/setup.sh
@@ -19,6 +19,16 @@ setup:
 $(BUILD)/spuram_sequencer.vvp: rtl/spuram_sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+logic: $(BUILD)/sequencer_tb.vvp $(BUILD)/reset_tb.vvp
+
+$(BUILD)/sequencer_tb.vvp: benches/sequencer_tb.sv rtl/spuram_sequencer.sv model/spuram_model.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -s sequencer_tb -o $@ $^
+
+$(BUILD)/reset_tb.vvp: benches/reset_tb.sv rtl/spuram_sequencer.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -s reset_tb -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Sizing tables
