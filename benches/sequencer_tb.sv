@@ -135,10 +135,14 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Expected burst
     // ------------------------------------------------------------------------
-    // count is the tick of the burst, lead-in included.
+    // count is the tick of the burst, lead-in included. A slow read that
+    // follows a fast write with no reset between has two positions of
+    // lead-in, other reads one.
     logic   expect_busy  = 1'b0;
     logic   expect_read  = 1'b0;
     logic   expect_fast  = 1'b1;
+    logic   expect_long  = 1'b0;
+    logic   fast_write   = 1'b0;
     integer expect_count = 0;
 
     real written [0:15];
@@ -149,7 +153,7 @@ module sequencer_tb;
     endfunction
 
     function automatic integer lead_ticks();
-        return expect_read ? scale() : 0;
+        return expect_read ? (expect_long ? 2 : 1) * scale() : 0;
     endfunction
 
     function automatic bit in_lead();
@@ -185,11 +189,14 @@ module sequencer_tb;
             if (expect_busy && !expect_read && position() < WRITE_TAKEN)
                 known[slot()] = 1'b0;
             expect_busy <= 1'b0;
+            fast_write  <= 1'b0;
         end else if (!expect_busy) begin
             if (write || read) begin
                 expect_busy  <= 1'b1;
                 expect_read  <= !write;
                 expect_fast  <= speed;
+                expect_long  <= !write && !speed && fast_write;
+                fast_write   <= write && speed;
                 expect_count <= 0;
             end
         end else if (expect_count == lead_ticks() + 128 * scale() - 1) begin
@@ -632,6 +639,18 @@ module sequencer_tb;
         speed = 1'b1;
         wait_idle();
         burst(1'b0, 1'b1);
+
+        // fast read with a slow read held through it
+        @(negedge clk);
+        speed = 1'b1;
+        read  = 1'b1;
+        @(negedge clk);
+        wait_for(1'b1, 8, 0);
+        speed = 1'b0;
+        while (!(expect_busy && !expect_fast))
+            @(negedge clk);
+        read = 1'b0;
+        wait_idle();
 
         // fast write with a slow read held through it
         random_levels();

@@ -151,7 +151,8 @@ sequencer with no logic after it.
      - fb rises
      - reset in unity gain
 
-A read burst opens sin one tick (four ticks slow) before its first slot. A
+A read burst opens sin one tick (four ticks slow, eight when a slow read
+follows a fast write) before its first slot. A
 request during a burst is ignored; if write and read are both high in idle,
 the write is taken.
 

@@ -42,9 +42,15 @@ module spuram_sequencer (
 
     logic       lead_in_end;
     logic       slot_end;
+    logic       long_lead_in;
 
-    assign lead_in_end = fast ? 1'b1 : (tick[1:0] == 2'd3);
+    assign lead_in_end = fast ? 1'b1 : (tick[2:0] == 3'd7);
     assign slot_end    = fast ? (tick[2:0] == 3'd7) : (tick == 5'd31);
+
+    // A slow read after a fast write starts its lead-in at tick 0, not 4,
+    // and so waits two positions, because the write ends with one fast tick
+    // of reset and a slow read needs two slow positions before a join.
+    assign long_lead_in = !speed && fast && !reading;
 
     // Write wins when both requests are high in idle. Requests are levels,
     // and one sampled while busy is dropped, so a held request starts its
@@ -64,7 +70,7 @@ module spuram_sequencer (
                 fast_next    = speed;
                 lead_in_next = !write;
                 slot_next    = 4'd0;
-                tick_next    = 5'd0;
+                tick_next    = (write || speed || long_lead_in) ? 5'd0 : 5'd4;
             end
         end else if (lead_in) begin
             tick_next = tick + 5'd1;

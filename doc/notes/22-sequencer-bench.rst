@@ -12,7 +12,7 @@ the tick table of the access timing, and the outputs are compared with it
 at mid-tick. The invariants are checked apart from that reference. Each
 failure prints its time, its burst, slot and position, and what was seen.
 
-The bench runs these cases in one simulation of about 71 us:
+The bench runs these cases in one simulation of 79 us:
 
 - a fast line of alternating full-scale levels written and read,
 - a slow line written, with a write request and then a read request raised
@@ -26,6 +26,8 @@ The bench runs these cases in one simulation of about 71 us:
   in a slow read with the cell joined and in a fast read's lead-in, each
   followed by a whole read,
 - speed moved inside a fast write, which must keep its own speed,
+- a fast read with a slow read held through it, which leaves exactly two
+  positions of reset,
 - a fast write with a slow read held through it.
 
 The checks are listed in the following table. A position is one tick in
@@ -100,20 +102,25 @@ or if nothing was checked.
 A slow read after a fast write
 ------------------------------
 
-Cause: the lead-in of a read is one position of the read's own speed. A
+Cause: the lead-in of a read was one position of the read's own speed. A
 fast write ends with one tick of reset (position 7), and a read held
-through it starts after one idle tick, so a slow read that follows a fast
-write joins its first cell after 6 ticks (75 ns) of reset, where slow mode
-needs two positions (100 ns). The bench reports this as its one failure on
-the sequencer as first written.
+through it starts after one idle tick, so a slow read that followed a fast
+write joined its first cell after 6 ticks (75 ns) of reset, where slow mode
+needs two positions (100 ns). The bench reported this as its one failure.
+
+Fix: a slow read whose burst follows a fast write, with no reset between,
+has a lead-in of two positions (8 ticks), and the join then comes after
+10 ticks of reset. Every other burst keeps its timing, so the transistor
+benches, which run one speed each, are not moved.
 
 Planted fault
 -------------
 
 tests/faults/read_reset_one_tick.patch moves the read's release from
 position 5 to 7, which leaves one tick of reset before the next join. The
-bench then reports 2812 failures: 2640 in the tick table and 172 of
-invariant 4, with no read-back failure, as said above.
+bench then reports 3322 failures: 3120 in the tick table and 202 of
+invariant 4, with no read-back failure, as said above. On the tree it
+reports none, with 50644 checks and 511 read-backs.
 
 Figures: python3 benches/run_logic.py on the tree and on a patched copy,
 and signoff sim signoff/spuram.toml sequencer and reset at tt.
