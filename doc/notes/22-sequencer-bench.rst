@@ -74,6 +74,10 @@ Reset and settling runs are timed rather than counted in ticks, so a
 stopped clock with fb closed counts as reset. Asserting reset opens sout
 and closes sin in one step, so the check that they switch apart leaves out
 a tick that holds an assertion, and so does the check of a write's release.
+Note that in the row the output switch opens two delay units after its
+sout pin falls, while the input switch follows sin at once, so a reset
+asserted during a read closes the input switch before the output switch
+opens. The bench cannot see that overlap, which the row's drivers set.
 The model takes LOOP_GAIN 1000, OFFSET_V 5 mV and PEDESTAL_V 0.3 mV, round
 values of the kind the block benches give, which leave 0.7 mV of the 1 mV
 tolerance at the largest level. The model resets its output at once when fb

@@ -86,7 +86,7 @@ pending list.
 | spice/ | the blocks: spuram_ota, spuram_cmfb, spuram_bias, spuram_row, and spuram_core above them |
 | rtl/ | spuram_sequencer.sv, the access sequencer |
 | layout/ | spuram_row.py, which draws the row as a unit array, and the script of its picture |
-| benches/ | ngspice decks of every row, and the Python that measures them |
+| benches/ | ngspice decks of every row, the sequencer's Icarus testbenches, and the Python that runs and measures them |
 | gmid/ | the gm/ID sweep and the script that makes its tables |
 | signoff/ | the sign-off configurations of the store and of the drawn row, their locked limits, the pending list, and the crossed-corner and mismatch sweeps (signoff/sweeps/, run by `make corners` and `make mismatch`, outside CI) |
 | doc/ | datasheet, design review table, sweep results, run times and design notes |
