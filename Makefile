@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/spuram.toml
 BUILD   := build
 
-.PHONY: all setup gmid layout test line signoff check corners mismatch clean
+.PHONY: all setup gmid layout test line signoff check corners mismatch flow clean
 
 all: $(BUILD)/spuram_sequencer.vvp gmid layout
 
@@ -82,6 +82,13 @@ mismatch: all
 	    -j $$(nproc) --out $(BUILD)/mismatch/tt > $(BUILD)/mismatch.log 2>&1 || true
 	$(PYTHON) tools/sweep_table.py "Mismatch" "make mismatch" \
 	    $(BUILD)/mismatch doc/mismatch.rst tt
+
+# ----------------------------------------------------------------------------
+# Sequencer flow, outside make all
+# ----------------------------------------------------------------------------
+# Runs the stock OpenROAD flow in build/flow and prints its figures.
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf $(BUILD)
