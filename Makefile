@@ -6,6 +6,13 @@ PYTHON  ?= python3
 CONFIG  := signoff/spuram.toml
 BUILD   := build
 
+# The kit's ngspice set-up reads PDK, and Yosys's abc hangs under a long
+# TMPDIR.
+export PDK_ROOT  ?= /opt/pdk
+export PDK       := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
+export TMPDIR    := /tmp
+
 .PHONY: all setup logic gmid layout test line signoff check corners mismatch flow clean
 
 all: $(BUILD)/spuram_sequencer.vvp logic gmid layout
