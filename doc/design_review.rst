@@ -12,7 +12,9 @@ spuram design review table
 The plan was reviewed before design by reviewers who had no part in it, and
 a second reading of the plan added two cases (D1 and D2). The first store
 was reviewed once it ran at every locked corner (V1 to V3), and the repairs
-were reviewed once more before they were made (W1 to W5). Each finding is
+were reviewed once more before they were made (W1 to W5). The sequencer's
+self-checking bench found two more cases in the logic and the row (S1 and
+S2). Each finding is
 listed below with its failing case, severity, fix and the test or run that
 covers it. Status gives the state of that cover in the current tree, from
 the runs named in section 2 of the datasheet.
@@ -94,9 +96,11 @@ the runs named in section 2 of the datasheet.
      - Every switch line leaves a flip-flop with no logic after it. The
        flow must bound the skew between these pins to a fraction of one
        row step at both corners, and the line benches must apply it.
-     - Registered outputs in rtl/spuram_sequencer.sv, checked in the
-       d_cosim runs. The flow and its skew check are not built yet and are
-       listed in signoff/pending.
+     - The flow prints the skew at the slow and fast corners, held to
+       0.1 ns (a third of the 0.3 ns step) by the row sequencer_skew; 0.086
+       ns at the slow corner, met. line_fast, line_slow, pattern and reread
+       move fb 0.1 ns against the other lines in the worse direction, and
+       their rows are met (signoff run).
    * - D2
      - With outputs and summing nodes near vdd, the PMOS pair is off, the
        second stage is off and the OTA stays at the rail.
@@ -177,3 +181,23 @@ the runs named in section 2 of the datasheet.
        row, and a logic slip that breaks invariant 1 or 4.
      - not built yet, listed in signoff/pending with the model and the
        sequencer's bench.
+   * - S1
+     - A slow read held through a fast write joined its first cell after
+       six ticks (75 ns) of reset, where slow mode needs two positions
+       (100 ns), so the residue of the write's reset reached the first
+       read-back.
+     - costs rows 1, 2 in mixed use
+     - A slow read that follows a fast write has a lead-in of two
+       positions.
+     - sequencer bench, which runs that case; met (note 22).
+   * - S2
+     - Reset asserted during a read closes the input switch at once, while
+       the output switch opens two driver delays after sout falls, so the
+       source and the OTA output are joined through the bit line for well
+       under 1 ns.
+     - costs nothing in normal use
+     - None. Reset aborts the burst and discards the line being read, and
+       the overlap is shorter than the OTA's settling.
+     - Not simulated on transistors. The sequencer bench leaves the check
+       that sin and sout switch apart out of a tick that holds a reset
+       (note 22).

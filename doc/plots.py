@@ -64,6 +64,37 @@ def loop_figure(folder, out):
     figure.savefig(out, dpi=80)
 
 
+def error_figure(values_csv, out):
+    """Read-back error of the line benches per corner and mode, from a
+    signoff report's values.csv."""
+    rows = {}
+    with open(values_csv) as handle:
+        header = handle.readline().strip().split(",")
+        for line in handle:
+            fields = dict(zip(header, line.strip().split(",")))
+            rows.setdefault(fields["row"], {})[fields["where"]] = float(fields["value"])
+    corners = ["tt", "ss_cold", "ff_hot"]
+    modes = [("error_fast", "10 MS/s"), ("error_slow", "2.5 MS/s")]
+    for row, _ in modes:
+        missing = [corner for corner in corners if corner not in rows.get(row, {})]
+        if missing:
+            raise measure.MeasureError(f"{values_csv}: no {row} at {', '.join(missing)}")
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    place = np.arange(len(corners))
+    for index, (row, label) in enumerate(modes):
+        axis.bar(place + 0.35 * (index - 0.5), [rows[row][corner] for corner in corners],
+                 0.35, label=label)
+    axis.axhline(0.4, color="grey", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_xticks(place, corners)
+    axis.set_ylabel("RMS error (% FS)")
+    axis.set_ylim(0, 0.45)
+    axis.legend(fontsize=8)
+    figure.suptitle("Line read-back error, extracted row, noise estimate added", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: plots.py LINE_RUN_FOLDER LOOP_RUN_FOLDER", file=sys.stderr)
