@@ -8,7 +8,7 @@ BUILD   := build
 
 .PHONY: all setup gmid layout test line signoff check corners mismatch clean
 
-all: $(BUILD)/spuram_sequencer.vvp gmid layout
+all: $(BUILD)/spuram_sequencer.vvp $(BUILD)/spuram_line_tb.vvp gmid layout
 
 setup:
 	bash tools/setup.sh
@@ -19,6 +19,11 @@ setup:
 $(BUILD)/spuram_sequencer.vvp: rtl/spuram_sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# The model bench compiles its own copies with the extracted parameters.
+$(BUILD)/spuram_line_tb.vvp: model/spuram_model.sv rtl/spuram_sequencer.sv model/spuram_line_tb.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Sizing tables

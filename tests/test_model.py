@@ -1,0 +1,276 @@
+# ----------------------------------------------------------------------------
+# test_model.py   known answers of the model and its extraction
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+CELL_TOP = "spuram_model_tb"
+CELL_SOURCES = ["model/spuram_model.sv", "model/spuram_model_tb.sv"]
+INPUT_V = 0.3
+
+
+# ----------------------------------------------------------------------------
+# One cell through the model
+# ----------------------------------------------------------------------------
+
+def one_cell(folder, **parameters):
+    """Values that the one-cell testbench writes: the input, then each read
+    and the reset level after it."""
+    name = "cell_" + "_".join(f"{key}{value}" for key, value in sorted(parameters.items()))
+    name = "".join(char if char.isalnum() else "_" for char in name)
+    vvp = model.build_model(str(folder), name, CELL_TOP, CELL_SOURCES, parameters)
+    output = os.path.join(str(folder), f"{name}.txt")
+    status = os.system(f"vvp -n {vvp} +out={output} > /dev/null")
+    assert status == 0
+    values = {"write": [], "read": [], "reset": []}
+    with open(output) as handle:
+        for line in handle:
+            kind, value = line.split()
+            values[kind].append(float(value))
+    return values
+
+
+def test_infinite_gain_returns_the_input(tmp_path):
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, INPUT_V=INPUT_V)
+    assert values["write"] == [pytest.approx(INPUT_V)]
+    assert values["read"][0] == pytest.approx(INPUT_V, abs=1e-7)
+
+
+def test_gain_of_99_reads_one_percent_low(tmp_path):
+    values = one_cell(tmp_path, LOOP_GAIN=99.0, INPUT_V=INPUT_V)
+    assert values["read"][0] == pytest.approx(0.99 * INPUT_V, abs=1e-7)
+
+
+def test_offset_cancels_and_sits_on_the_reset_output(tmp_path):
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, OFFSET_V=0.05, INPUT_V=-INPUT_V)
+    assert values["read"][0] == pytest.approx(-INPUT_V, abs=1e-7)
+    assert values["reset"][0] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_pedestal_adds_to_the_readback(tmp_path):
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, PEDESTAL_V=-2e-3, INPUT_V=INPUT_V)
+    assert values["read"][0] == pytest.approx(INPUT_V - 2e-3, abs=1e-7)
+
+
+@pytest.mark.parametrize("level", [INPUT_V, -INPUT_V])
+def test_droop_over_a_known_hold_moves_toward_zero(tmp_path, level):
+    # 1 mV/us over the 10 us hold and the 1.2 ns of switch edges around it
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, DROOP_V_PER_S=1e3, HOLD_NS=10000.0,
+                      INPUT_V=level)
+    expected = level - math.copysign(1e3 * 10001.2e-9, level)
+    assert values["read"][0] == pytest.approx(expected, abs=1e-7)
+
+
+def test_loss_per_read_compounds(tmp_path):
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, LOSS_PER_READ=0.01, READS=3, INPUT_V=INPUT_V)
+    assert values["read"] == pytest.approx([INPUT_V, 0.99 * INPUT_V, 0.9801 * INPUT_V], abs=1e-7)
+
+
+def test_settling_is_one_pole(tmp_path):
+    # one time constant of 10 MHz after the join
+    tau = 1e9 / (2 * math.pi * 10e6)
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, BANDWIDTH_HZ=10e6, SETTLE_NS=tau,
+                      INPUT_V=INPUT_V)
+    assert values["read"][0] == pytest.approx(INPUT_V * (1 - math.exp(-1)), rel=0.01)
+
+
+def test_slew_limits_a_large_step(tmp_path):
+    # 10 V/us for 15 ns reaches 0.15 V of the 0.3 V step
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, BANDWIDTH_HZ=1e9, SLEW_V_PER_S=1e7,
+                      SETTLE_NS=15.0, INPUT_V=INPUT_V)
+    assert values["read"][0] == pytest.approx(0.15, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# The model on the line, with the sequencer
+# ----------------------------------------------------------------------------
+
+def test_ideal_line_returns_every_sample(tmp_path):
+    written, readback = model.run_model(str(tmp_path), "ideal", {"LOOP_GAIN": 1e12}, 16)
+    assert np.ptp(written) > 0.7
+    assert readback == pytest.approx(written, abs=1e-6)
+
+
+def test_line_gain_and_pedestal(tmp_path):
+    parameters = {"LOOP_GAIN": 99.0, "PEDESTAL_V": 1e-3, "OFFSET_V": 0.02}
+    written, readback = model.run_model(str(tmp_path), "gain", parameters, 16)
+    assert readback == pytest.approx(0.99 * (written + 1e-3), abs=1e-6)
+
+
+def test_coherent_noise_and_seed(tmp_path):
+    coherent = {"LOOP_GAIN": 1e12, "NOISE_V": 1e-3, "BURSTS": 64, "COHERENT": 1,
+                "TONE_HZ": model.SAMPLE_RATE_HZ * model.TONE_CYCLES / model.SAMPLES}
+    written, readback = model.run_model(str(tmp_path), "noisy", coherent, model.SAMPLES)
+    errors = readback - written
+    # the written samples continue one tone across the 64 bursts
+    power = np.abs(np.fft.rfft(written)) ** 2
+    assert power[model.TONE_CYCLES] > 1e10 * (np.sum(power) - power[model.TONE_CYCLES])
+    assert np.std(errors) == pytest.approx(1e-3, rel=0.1)
+    expected = 20 * math.log10(0.4 / math.sqrt(2) / 1e-3)
+    assert model.sndr_db(readback, model.TONE_CYCLES) == pytest.approx(expected, abs=1.0)
+    again = model.run_model(str(tmp_path), "noisy_again", coherent, model.SAMPLES)[1]
+    other = model.run_model(str(tmp_path), "noisy_other", dict(coherent, SEED=2),
+                            model.SAMPLES)[1]
+    assert np.array_equal(again, readback)
+    assert not np.array_equal(other, readback)
+
+
+# ----------------------------------------------------------------------------
+# Failures of a model run
+# ----------------------------------------------------------------------------
+
+def test_unknown_parameter_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.build_model(str(tmp_path), "bad", CELL_TOP, CELL_SOURCES, {"LOOP_GAINS": 1e3})
+
+
+@pytest.mark.parametrize("value", ["abc", float("nan"), float("inf"), None])
+def test_garbled_parameter_fails(tmp_path, value):
+    with pytest.raises(measure.MeasureError):
+        model.build_model(str(tmp_path), "bad", CELL_TOP, CELL_SOURCES, {"LOOP_GAIN": value})
+
+
+def test_fractional_integer_parameter_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.build_model(str(tmp_path), "bad", CELL_TOP, CELL_SOURCES, {"SEED": 1.5})
+
+
+def test_run_without_output_file_fails(tmp_path):
+    vvp = model.build_model(str(tmp_path), "plain", CELL_TOP, CELL_SOURCES, {})
+    assert os.system(f"vvp -n {vvp} > /dev/null 2>&1") != 0
+
+
+def test_missing_and_garbled_sample_files_fail():
+    with pytest.raises(measure.MeasureError):
+        model.read_samples(os.path.join(CASES, "no_such_samples.txt"), 16)
+    with pytest.raises(measure.MeasureError):
+        model.read_samples(os.path.join(CASES, "garbled_samples.txt"), 4)
+    with pytest.raises(measure.MeasureError):
+        model.read_samples(os.path.join(CASES, "short_samples.txt"), 16)
+    written, readback = model.read_samples(os.path.join(CASES, "short_samples.txt"), 3)
+    assert written[1] == pytest.approx(-0.25) and readback[2] == pytest.approx(0.1)
+
+
+# ----------------------------------------------------------------------------
+# SNDR
+# ----------------------------------------------------------------------------
+
+def coherent_tone(count=1024, cycles=113, amplitude=0.4):
+    index = np.arange(count)
+    return amplitude * np.sin(2 * np.pi * cycles * index / count + 0.3)
+
+
+def test_sndr_of_a_known_harmonic():
+    tone = coherent_tone()
+    third = 0.4 * 10 ** (-50 / 20) * np.sin(2 * np.pi * 3 * 113 * np.arange(1024) / 1024)
+    assert model.sndr_db(tone + third + 0.05, 113) == pytest.approx(50.0, abs=0.01)
+
+
+def test_sndr_of_known_noise():
+    noise = np.random.default_rng(1).normal(0.0, 1e-3, 1024)
+    expected = 20 * math.log10(0.4 / math.sqrt(2) / 1e-3)
+    assert model.sndr_db(coherent_tone() + noise, 113) == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_refuses_a_wrong_bin_or_length():
+    with pytest.raises(measure.MeasureError):
+        model.sndr_db(coherent_tone(cycles=101), 113)
+    with pytest.raises(measure.MeasureError):
+        model.sndr_db(coherent_tone()[:1000], 113)
+    with pytest.raises(measure.MeasureError):
+        model.sndr_db(coherent_tone(), 113)
+
+
+# ----------------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------------
+
+def settling_edge(tau=3e-9, slew=None, step=0.375, start=10e-9, grid=0.05e-9):
+    """Output held at 0 until start, then one pole toward step, its slope
+    held to slew where given."""
+    time = np.arange(0.0, start + 60e-9, grid)
+    signal = np.zeros_like(time)
+    level = 0.0
+    for index in range(1, time.size):
+        if time[index] > start:
+            change = (step - level) * (1 - math.exp(-grid / tau))
+            if slew is not None:
+                change = max(-slew * grid, min(slew * grid, change))
+            level += change
+        signal[index] = level
+    return time, signal, start, time[-1]
+
+
+@pytest.mark.parametrize("tau", [2e-9, 5e-9])
+def test_bandwidth_of_a_one_pole_step(tau):
+    time, signal, start, stop = settling_edge(tau=tau)
+    assert model.bandwidth_hz(time, signal, start, stop) == pytest.approx(
+        1 / (2 * math.pi * tau), rel=0.02)
+    inverted = model.bandwidth_hz(time, -signal, start, stop)
+    assert inverted == pytest.approx(1 / (2 * math.pi * tau), rel=0.02)
+
+
+def test_slew_of_a_known_ramp():
+    time, signal, start, stop = settling_edge(tau=2e-9, slew=20e6)
+    assert model.slew_v_per_s(time, signal, start, stop) == pytest.approx(20e6, rel=0.02)
+    assert model.slew_v_per_s(time, -signal, start, stop) == pytest.approx(20e6, rel=0.02)
+    time, signal, start, stop = settling_edge(tau=2e-9, slew=40e6)
+    assert model.slew_v_per_s(time, signal, start, stop) == pytest.approx(40e6, rel=0.02)
+
+
+def test_flat_edge_fails():
+    time, signal, start, stop = settling_edge(step=0.01)
+    with pytest.raises(measure.MeasureError):
+        model.bandwidth_hz(time, signal, start, stop)
+
+
+def test_loop_gain_of_a_known_middlebrook_pair():
+    # T = (Tv Ti - 1) / (Tv + Ti + 2)
+    voltage = {"frequency": np.array([1e3, 1e4]), "dm_re": np.array([1000.0, 100.0]),
+               "dm_im": np.array([0.0, -10.0])}
+    gain, frequency = model.loop_gain(voltage, dict(voltage))
+    assert gain == pytest.approx((1000.0 * 1000.0 - 1) / 2002.0)
+    assert frequency == 1e3
+    # unequal ratios: Tv = 2000, Ti = 500 gives (1e6 - 1) / 2502
+    current = dict(voltage, dm_re=np.array([500.0, 100.0]))
+    voltage = dict(voltage, dm_re=np.array([2000.0, 100.0]))
+    assert model.loop_gain(voltage, current)[0] == pytest.approx((1e6 - 1) / 2502.0)
+    assert model.loop_gain(current, voltage)[0] == pytest.approx((1e6 - 1) / 2502.0)
+
+
+def test_inverted_or_mismatched_loop_fails():
+    voltage = {"frequency": np.array([1e3]), "dm_re": np.array([-1000.0]),
+               "dm_im": np.array([0.0])}
+    with pytest.raises(measure.MeasureError):
+        model.loop_gain(voltage, dict(voltage))
+    current = dict(voltage, frequency=np.array([2e3]), dm_re=np.array([1000.0]))
+    with pytest.raises(measure.MeasureError):
+        model.loop_gain(dict(voltage, dm_re=np.array([1000.0])), current)
+
+
+def test_droop_rate_sign_and_size():
+    # +0.4 V losing 2 mV over 20 us, and -0.4 V gaining 2 mV
+    assert model.droop_v_per_s(0.4, -2e-3, 20e-6) == pytest.approx(100.0)
+    assert model.droop_v_per_s(-0.4, 2e-3, 20e-6) == pytest.approx(100.0)
+    assert model.droop_v_per_s(0.4, 2e-3, 20e-6) == pytest.approx(-100.0)
+    with pytest.raises(measure.MeasureError):
+        model.droop_v_per_s(0.4, 1e-3, 0.0)
+
+
+def test_bench_needs_its_environment(monkeypatch):
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(key, raising=False)
+    assert model.main(["model.py"]) == 2
+    assert model.main(["model.py", "extra"]) == 2
