@@ -50,7 +50,7 @@ def parameter_text(name, value):
 
 def build_model(folder, name, top, sources, parameters):
     """Compiles a testbench top with its parameters and returns the .vvp path."""
-    vvp = os.path.join(folder, f"{name}.vvp")
+    vvp = os.path.abspath(os.path.join(folder, f"{name}.vvp"))
     command = ["iverilog", "-g2012", "-o", vvp]
     for key, value in parameters.items():
         command += ["-P", f"{top}.{key}={parameter_text(key, value)}"]
@@ -92,7 +92,7 @@ def read_samples(path, count):
 
 def run_model(folder, name, parameters, count, top=LINE_TOP, sources=MODEL_SOURCES):
     vvp = build_model(folder, name, top, sources, parameters)
-    output = os.path.join(folder, f"{name}.txt")
+    output = os.path.abspath(os.path.join(folder, f"{name}.txt"))
     if os.path.exists(output):
         os.remove(output)
     log = os.path.join(folder, f"{name}.log")
@@ -228,22 +228,49 @@ def read_slots(table, vdd, writes_expected, reads_expected):
     return writes, np.array([found[-1] for found in begun]), reads
 
 
+def read_terms(inputs, errors, bitline_starts):
+    """Pedestal, read gain error and bit-line share from three or more reads,
+    each error taken as p + g v + b (v - bl), with v the value written and bl
+    the bit line's level as the read began."""
+    inputs = np.asarray(inputs, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    steps = inputs - np.asarray(bitline_starts, dtype=float)
+    if inputs.size < 3 or errors.size != inputs.size or steps.size != inputs.size:
+        raise measure.MeasureError("read terms need three reads or more")
+    system = np.column_stack([np.ones_like(inputs), inputs, steps])
+    if np.linalg.matrix_rank(system, tol=1e-3) < 3:
+        raise measure.MeasureError("levels and bit-line steps do not separate the read terms")
+    terms = np.linalg.lstsq(system, errors, rcond=None)[0]
+    return {"pedestal_v": float(terms[0]), "read_gain_error": float(terms[1]),
+            "bitline_share": float(terms[2])}
+
+
 def pedestal_deck(path, vdd):
-    """Cells written at 0, +375 and -375 mV, read once each. The 0 V cell
-    gives the pedestal, the +375 mV cell's edge the slew rate and bandwidth,
-    and the output in reset before it the offset."""
+    """Cells written at 0, +375 and -375 mV and read once each, in that
+    order. Their bit line starts at the input as sin opens for the first
+    read and at the last read-back for the others, which separates the
+    pedestal, the read gain error and the bit line's share. The +375 mV
+    cell's edge gives the slew rate and bandwidth, and the output in reset
+    before it the offset."""
     table = measure.read_table(path)
     writes, starts, reads = read_slots(table, vdd, 3, 3)
     time = table["time"]
+    vin_all = table["vinp"] - table["vinn"]
     vout = table["voutp"] - table["voutn"]
-    vin = measure.value_at(time, table["vinp"] - table["vinn"], writes)
+    vin = measure.value_at(time, vin_all, writes)
     readback = measure.value_at(time, vout, reads)
-    return {
-        "pedestal_v": float(readback[0] - vin[0]),
+    sin_open = measure.crossings(time, table["sin"], vdd / 2, rising=False)
+    sin_open = sin_open[(sin_open > writes[-1]) & (sin_open < starts[0])]
+    if sin_open.size != 1:
+        raise measure.MeasureError("no opening of sin before the first read")
+    bitline = np.concatenate((measure.value_at(time, vin_all, sin_open), readback[:-1]))
+    figures = read_terms(vin, readback - vin, bitline)
+    figures.update({
         "offset_v": float(measure.value_at(time, vout, [starts[1]])[0]),
         "bandwidth_hz": bandwidth_hz(time, vout, starts[1], reads[1]),
         "slew_v_per_s": slew_v_per_s(time, vout, starts[1], reads[1]),
-    }
+    })
+    return figures
 
 
 def reread_deck(path, vdd):
@@ -318,16 +345,20 @@ def characterise(folder, vdd, header, netlist):
 
 
 def model_parameters(figures):
+    # The fit's gain error holds the finite loop gain, which the model
+    # applies on its own.
     return {
-        "LOOP_GAIN":     figures["loop_gain"],
-        "BANDWIDTH_HZ":  figures["bandwidth_hz"],
-        "SLEW_V_PER_S":  figures["slew_v_per_s"],
-        "OFFSET_V":      figures["offset_v"],
-        "PEDESTAL_V":    figures["pedestal_v"],
-        "DROOP_V_PER_S": figures["droop_v_per_s"],
-        "LOSS_PER_READ": figures["loss_per_read"],
-        "NOISE_V":       figures["noise_v"],
-        "SEED":          1,
+        "LOOP_GAIN":       figures["loop_gain"],
+        "BANDWIDTH_HZ":    figures["bandwidth_hz"],
+        "SLEW_V_PER_S":    figures["slew_v_per_s"],
+        "OFFSET_V":        figures["offset_v"],
+        "PEDESTAL_V":      figures["pedestal_v"],
+        "DROOP_V_PER_S":   figures["droop_v_per_s"],
+        "LOSS_PER_READ":   figures["loss_per_read"],
+        "NOISE_V":         figures["noise_v"],
+        "SEED":            1,
+        "READ_GAIN_ERROR": figures["read_gain_error"] + 1.0 / figures["loop_gain"],
+        "BITLINE_SHARE":   figures["bitline_share"],
     }
 
 
@@ -364,6 +395,8 @@ def bench(folder, vdd, header, netlist):
         "droop_mv_per_us": 1e3 * figures["droop_v_per_s"] / 1e6,
         "noise_mv": 1e3 * figures["noise_v"],
         "loss_per_read_pct": 100.0 * figures["loss_per_read"],
+        "read_gain_error_pct": 100.0 * figures["read_gain_error"],
+        "bitline_share_pct": 100.0 * figures["bitline_share"],
     }
 
 

@@ -4,20 +4,22 @@
 `timescale 1ns / 1ps
 
 module spuram_line_tb #(
-    parameter real    LOOP_GAIN     = 1.0e9,
-    parameter real    BANDWIDTH_HZ  = 50.0e6,
-    parameter real    SLEW_V_PER_S  = 1.0e9,
-    parameter real    OFFSET_V      = 0.0,
-    parameter real    PEDESTAL_V    = 0.0,
-    parameter real    DROOP_V_PER_S = 0.0,
-    parameter real    LOSS_PER_READ = 0.0,
-    parameter real    NOISE_V       = 0.0,
-    parameter integer SEED          = 1,
-    parameter integer TICKS         = 1,        // ticks per slot position, 1 fast, 4 slow
-    parameter integer BURSTS        = 1,        // 1 for the line, 64 for 1024 samples
-    parameter integer COHERENT      = 0,
-    parameter real    TONE_HZ       = 1.1035e6,
-    parameter real    AMPLITUDE_V   = 0.2       // per side
+    parameter real    LOOP_GAIN       = 1.0e9,
+    parameter real    BANDWIDTH_HZ    = 50.0e6,
+    parameter real    SLEW_V_PER_S    = 1.0e9,
+    parameter real    OFFSET_V        = 0.0,
+    parameter real    PEDESTAL_V      = 0.0,
+    parameter real    DROOP_V_PER_S   = 0.0,
+    parameter real    LOSS_PER_READ   = 0.0,
+    parameter real    NOISE_V         = 0.0,
+    parameter integer SEED            = 1,
+    parameter real    READ_GAIN_ERROR = 0.0,
+    parameter real    BITLINE_SHARE   = 0.0,
+    parameter integer TICKS           = 1,               // ticks per slot position, 1 fast, 4 slow
+    parameter integer BURSTS          = 1,               // 1 for the line, 64 for 1024 samples
+    parameter integer COHERENT        = 0,
+    parameter real    TONE_HZ         = 1.1035e6,
+    parameter real    AMPLITUDE_V     = 0.2              // per side
 );
 
     // ------------------------------------------------------------------------
@@ -74,15 +76,17 @@ module spuram_line_tb #(
     );
 
     spuram_model #(
-        .LOOP_GAIN     (LOOP_GAIN),
-        .BANDWIDTH_HZ  (BANDWIDTH_HZ),
-        .SLEW_V_PER_S  (SLEW_V_PER_S),
-        .OFFSET_V      (OFFSET_V),
-        .PEDESTAL_V    (PEDESTAL_V),
-        .DROOP_V_PER_S (DROOP_V_PER_S),
-        .LOSS_PER_READ (LOSS_PER_READ),
-        .NOISE_V       (NOISE_V),
-        .SEED          (SEED)
+        .LOOP_GAIN       (LOOP_GAIN),
+        .BANDWIDTH_HZ    (BANDWIDTH_HZ),
+        .SLEW_V_PER_S    (SLEW_V_PER_S),
+        .OFFSET_V        (OFFSET_V),
+        .PEDESTAL_V      (PEDESTAL_V),
+        .DROOP_V_PER_S   (DROOP_V_PER_S),
+        .LOSS_PER_READ   (LOSS_PER_READ),
+        .NOISE_V         (NOISE_V),
+        .SEED            (SEED),
+        .READ_GAIN_ERROR (READ_GAIN_ERROR),
+        .BITLINE_SHARE   (BITLINE_SHARE)
     ) store (
         .vdd   (vdd),   .vss   (vss),   .vinp  (vinp),  .vinn  (vinn),
         .vcm   (vcm),   .ibias (ibias),

@@ -4,15 +4,17 @@
 `timescale 1ns / 1ps
 
 module spuram_model #(
-    parameter real    LOOP_GAIN     = 1.0e9,  // read-loop DC gain T, linear
-    parameter real    BANDWIDTH_HZ  = 50.0e6, // read settling, one pole
-    parameter real    SLEW_V_PER_S  = 1.0e9,  // differential output slew limit
-    parameter real    OFFSET_V      = 0.0,    // OTA differential offset (cancels)
-    parameter real    PEDESTAL_V    = 0.0,    // differential step left at the end of a write
-    parameter real    DROOP_V_PER_S = 0.0,    // change of a held differential value per second
-    parameter real    LOSS_PER_READ = 0.0,    // fraction of the held value lost at each read
-    parameter real    NOISE_V       = 0.0,    // RMS differential noise of one write and read
-    parameter integer SEED          = 1
+    parameter real    LOOP_GAIN       = 1.0e9,     // read-loop DC gain T, linear
+    parameter real    BANDWIDTH_HZ    = 50.0e6,    // read settling, one pole
+    parameter real    SLEW_V_PER_S    = 1.0e9,     // differential output slew limit
+    parameter real    OFFSET_V        = 0.0,       // OTA differential offset (cancels)
+    parameter real    PEDESTAL_V      = 0.0,       // differential step left at the end of a write
+    parameter real    DROOP_V_PER_S   = 0.0,       // change of a held differential value per second
+    parameter real    LOSS_PER_READ   = 0.0,       // fraction of the held value lost at each read
+    parameter real    NOISE_V         = 0.0,       // RMS differential noise of one write and read
+    parameter integer SEED            = 1,
+    parameter real    READ_GAIN_ERROR = 0.0,       // read gain error beyond the loop gain
+    parameter real    BITLINE_SHARE   = 0.0        // fraction of the bit line's step in a read
 ) (
     input  real         vdd, vss, vinp, vinn, vcm, ibias,
     input  logic        speed, trim0, trim1, trim2,
@@ -38,6 +40,12 @@ module spuram_model #(
     // ------------------------------------------------------------------------
     // Cell state
     // ------------------------------------------------------------------------
+    // The summing node is coupled to the output and to the bit line, which
+    // both move during a read. The output's share scales with the value read
+    // (READ_GAIN_ERROR). The bit line starts a read where it was left, at
+    // the input when sin opened or at the output of the last read, so its
+    // share (BITLINE_SHARE) scales with the step from there.
+    //
     // held is the differential voltage across a pair, written as the input
     // less the OTA offset, so a read that adds the offset back returns the
     // input. Positive DROOP_V_PER_S moves a held value toward zero, which is
@@ -45,6 +53,8 @@ module spuram_model #(
     real         held       [0:15];
     real         held_since [0:15];
     real         differential;
+    real         bitline;
+    real         bitline_start;
     real         target;
     real         settle;
     integer      seed;
@@ -74,6 +84,7 @@ module spuram_model #(
         settle       = 1.0 - $exp(-STEP_NS / TAU_NS);
         differential = OFFSET_V;
         target       = OFFSET_V;
+        bitline      = 0.0;
         fb_before    = 1'b1;
         sin_before   = 1'b1;
         sout_before  = 1'b0;
@@ -121,6 +132,12 @@ module spuram_model #(
             end
         end
 
+        // bit line left by the input or by the output
+        if (sin_before && !sin)
+            bitline = vinp - vinn;
+        if (sout_before && !sout && joined != 16'd0)
+            bitline = differential;
+
         // cells released from a read
         joined_now = (sout && !fb) ? sel : 16'd0;
         for (int k = 0; k < 16; k++) begin
@@ -143,8 +160,11 @@ module spuram_model #(
                 count = count + 1;
             end
         end
+        if (joined == 16'd0 && joined_now != 16'd0)
+            bitline_start = (sin ? vinp - vinn : bitline);
         if (count > 0)
-            target = (sum / count + OFFSET_V) * READ_GAIN;
+            target = (sum / count + OFFSET_V) * READ_GAIN * (1.0 + READ_GAIN_ERROR)
+                   + BITLINE_SHARE * (sum / count + OFFSET_V - bitline_start);
 
         if (fb)
             differential = OFFSET_V;

@@ -4,20 +4,22 @@
 `timescale 1ns / 1ps
 
 module spuram_model_tb #(
-    parameter real    LOOP_GAIN     = 1.0e9,
-    parameter real    BANDWIDTH_HZ  = 50.0e6,
-    parameter real    SLEW_V_PER_S  = 1.0e9,
-    parameter real    OFFSET_V      = 0.0,
-    parameter real    PEDESTAL_V    = 0.0,
-    parameter real    DROOP_V_PER_S = 0.0,
-    parameter real    LOSS_PER_READ = 0.0,
-    parameter real    NOISE_V       = 0.0,
-    parameter integer SEED          = 1,
-    parameter integer CELL_INDEX    = 3,
-    parameter real    INPUT_V       = 0.3,
-    parameter real    HOLD_NS       = 100.0,
-    parameter integer READS         = 1,
-    parameter real    SETTLE_NS     = 62.5
+    parameter real    LOOP_GAIN       = 1.0e9,
+    parameter real    BANDWIDTH_HZ    = 50.0e6,
+    parameter real    SLEW_V_PER_S    = 1.0e9,
+    parameter real    OFFSET_V        = 0.0,
+    parameter real    PEDESTAL_V      = 0.0,
+    parameter real    DROOP_V_PER_S   = 0.0,
+    parameter real    LOSS_PER_READ   = 0.0,
+    parameter real    NOISE_V         = 0.0,
+    parameter integer SEED            = 1,
+    parameter real    READ_GAIN_ERROR = 0.0,
+    parameter real    BITLINE_SHARE   = 0.0,
+    parameter integer CELL_INDEX      = 3,
+    parameter real    INPUT_V         = 0.3,
+    parameter real    HOLD_NS         = 100.0,
+    parameter integer READS           = 1,
+    parameter real    SETTLE_NS       = 62.5
 );
 
     real         vdd  = 1.2;
@@ -36,15 +38,17 @@ module spuram_model_tb #(
     string       path;
 
     spuram_model #(
-        .LOOP_GAIN     (LOOP_GAIN),
-        .BANDWIDTH_HZ  (BANDWIDTH_HZ),
-        .SLEW_V_PER_S  (SLEW_V_PER_S),
-        .OFFSET_V      (OFFSET_V),
-        .PEDESTAL_V    (PEDESTAL_V),
-        .DROOP_V_PER_S (DROOP_V_PER_S),
-        .LOSS_PER_READ (LOSS_PER_READ),
-        .NOISE_V       (NOISE_V),
-        .SEED          (SEED)
+        .LOOP_GAIN       (LOOP_GAIN),
+        .BANDWIDTH_HZ    (BANDWIDTH_HZ),
+        .SLEW_V_PER_S    (SLEW_V_PER_S),
+        .OFFSET_V        (OFFSET_V),
+        .PEDESTAL_V      (PEDESTAL_V),
+        .DROOP_V_PER_S   (DROOP_V_PER_S),
+        .LOSS_PER_READ   (LOSS_PER_READ),
+        .NOISE_V         (NOISE_V),
+        .SEED            (SEED),
+        .READ_GAIN_ERROR (READ_GAIN_ERROR),
+        .BITLINE_SHARE   (BITLINE_SHARE)
     ) store (
         .vdd   (vdd),   .vss   (vss),   .vinp  (vinp),  .vinn  (vinn),
         .vcm   (vcm),   .ibias (ibias),

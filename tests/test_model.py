@@ -78,6 +78,26 @@ def test_loss_per_read_compounds(tmp_path):
     assert values["read"] == pytest.approx([INPUT_V, 0.99 * INPUT_V, 0.9801 * INPUT_V], abs=1e-7)
 
 
+def test_read_gain_error_adds_to_the_loop_gain(tmp_path):
+    values = one_cell(tmp_path, LOOP_GAIN=99.0, READ_GAIN_ERROR=-0.02, INPUT_V=INPUT_V)
+    assert values["read"][0] == pytest.approx(0.99 * 0.98 * INPUT_V, abs=1e-7)
+
+
+def test_bit_line_share_of_its_step(tmp_path):
+    # the bit line follows the input, which sits at -INPUT_V when sin opens
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, BITLINE_SHARE=-0.01, READS=2, INPUT_V=INPUT_V)
+    assert values["read"] == pytest.approx([INPUT_V * (1 - 0.02)] * 2, abs=1e-7)
+
+
+def test_bit_line_starts_at_the_last_read(tmp_path):
+    # consecutive line samples: each read after the first starts its bit
+    # line at the read-back before it
+    parameters = {"LOOP_GAIN": 1e12, "BITLINE_SHARE": -0.01}
+    written, readback = model.run_model(str(tmp_path), "share", parameters, 16)
+    previous = readback[:-1]
+    assert readback[1:] == pytest.approx(written[1:] - 0.01 * (written[1:] - previous), abs=1e-6)
+
+
 def test_settling_is_one_pole(tmp_path):
     # one time constant of 10 MHz after the join
     tau = 1e9 / (2 * math.pi * 10e6)
@@ -258,6 +278,28 @@ def test_inverted_or_mismatched_loop_fails():
     current = dict(voltage, frequency=np.array([2e3]), dm_re=np.array([1000.0]))
     with pytest.raises(measure.MeasureError):
         model.loop_gain(dict(voltage, dm_re=np.array([1000.0])), current)
+
+
+def test_read_terms_of_known_reads():
+    inputs = np.array([0.0, 0.375, -0.375])
+    bitline = np.array([-0.375, 0.0, 0.375])
+    errors = 0.2e-3 - 0.002 * inputs - 0.003 * (inputs - bitline)
+    terms = model.read_terms(inputs, errors, bitline)
+    assert terms["pedestal_v"] == pytest.approx(0.2e-3, abs=1e-9)
+    assert terms["read_gain_error"] == pytest.approx(-0.002, abs=1e-9)
+    assert terms["bitline_share"] == pytest.approx(-0.003, abs=1e-9)
+    # the same reads in another order give the same terms
+    order = [2, 0, 1]
+    again = model.read_terms(inputs[order], errors[order], bitline[order])
+    assert again["bitline_share"] == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_read_terms_that_do_not_separate_fail():
+    inputs = np.array([0.0, 0.375, -0.375])
+    with pytest.raises(measure.MeasureError):
+        model.read_terms(inputs, np.zeros(3), np.zeros(3))
+    with pytest.raises(measure.MeasureError):
+        model.read_terms(inputs[:2], np.zeros(2), np.ones(2))
 
 
 def test_droop_rate_sign_and_size():
