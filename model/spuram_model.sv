@@ -48,8 +48,9 @@ module spuram_model #(
     //
     // held is the differential voltage across a pair, written as the input
     // less the OTA offset, so a read that adds the offset back returns the
-    // input. Positive DROOP_V_PER_S moves a held value toward zero, which is
-    // what a cell does when its leakage runs to a bit line near vcm.
+    // input. Positive DROOP_V_PER_S moves the value that a read returns
+    // toward zero, as leakage to a bit line of the opposite sign does, and
+    // never past it.
     real         held       [0:15];
     real         held_since [0:15];
     real         differential;
@@ -66,13 +67,15 @@ module spuram_model #(
 
     function automatic real aged(input integer k, input real now);
         real drift;
+        real value;
         drift = DROOP_V_PER_S * (now - held_since[k]) * 1.0e-9;
-        if (held[k] > drift)
-            aged = held[k] - drift;
-        else if (held[k] < -drift)
-            aged = held[k] + drift;
+        value = held[k] + OFFSET_V;
+        if (value > drift)
+            aged = value - drift - OFFSET_V;
+        else if (value < -drift)
+            aged = value + drift - OFFSET_V;
         else
-            aged = 0.0;
+            aged = -OFFSET_V;
     endfunction
 
     function automatic real gaussian();
