@@ -15,11 +15,11 @@ module spuram_line_tb #(
     parameter integer SEED            = 1,
     parameter real    READ_GAIN_ERROR = 0.0,
     parameter real    BITLINE_SHARE   = 0.0,
-    parameter integer TICKS           = 1,               // ticks per slot position, 1 fast, 4 slow
-    parameter integer BURSTS          = 1,               // 1 for the line, 64 for 1024 samples
+    parameter integer TICKS           = 1,      // ticks per slot position, 1 fast, 4 slow
+    parameter integer BURSTS          = 1,      // 1 for the line, 64 for 1024 samples
     parameter integer COHERENT        = 0,
     parameter real    TONE_HZ         = 1.1035e6,
-    parameter real    AMPLITUDE_V     = 0.2              // per side
+    parameter real    AMPLITUDE_V     = 0.2     // per side
 );
 
     // ------------------------------------------------------------------------
@@ -28,14 +28,14 @@ module spuram_line_tb #(
     // Request times follow the transistor line bench, whose write request is
     // sampled at e0 and whose read request is taken one tick after the write
     // burst ends. Further bursts repeat that pattern.
-    localparam real    TICK_NS    = 12.5;
-    localparam real    PI         = 3.14159265358979;
-    localparam real    VCM_V      = 0.45;
-    localparam real    E0_NS      = 1000.0 + TICKS * 500.0;
-    localparam integer READ_TICKS = 128 * TICKS + 1;
+    localparam real    TICK_NS     = 12.5;
+    localparam real    PI          = 3.14159265358979;
+    localparam real    VCM_V       = 0.45;
+    localparam real    E0_NS       = 1000.0 + TICKS * 500.0;
+    localparam integer READ_TICKS  = 128 * TICKS + 1;
     localparam integer BURST_TICKS = 258 * TICKS + 4;
-    localparam real    SLOT_NS    = 8 * TICKS * TICK_NS;
-    localparam integer SAMPLES    = 16 * BURSTS;
+    localparam real    SLOT_NS     = 8 * TICKS * TICK_NS;
+    localparam integer SAMPLES     = 16 * BURSTS;
 
     // ------------------------------------------------------------------------
     // Signals
@@ -66,6 +66,8 @@ module spuram_line_tb #(
     integer      reads    = 0;
     integer      burst    = 0;
     real         burst_start = 0.0;
+    real         held_output;
+    logic        captured = 1'b0;
     integer      file;
     string       path;
 
@@ -156,9 +158,9 @@ module spuram_line_tb #(
     // ------------------------------------------------------------------------
     // Samples
     // ------------------------------------------------------------------------
-    // A write is the input as fb opens with the input switch closed, and a
-    // read is the output at the clock edge that ends valid, taken before the
-    // edge releases the cell.
+    // A write is the input as fb opens with the input switch closed. A read
+    // is the output at the clock edge that ends valid, taken before that
+    // edge releases the cell, which in slow mode is the last of four.
     always @(negedge fb) begin
         if (sin && !sout && writes < SAMPLES) begin
             written[writes] = vinp - vinn;
@@ -167,8 +169,16 @@ module spuram_line_tb #(
     end
 
     always @(posedge clk) begin
-        if (valid && reads < SAMPLES) begin
-            readback[reads] = voutp - voutn;
+        if (valid === 1'b1) begin
+            held_output = voutp - voutn;
+            captured    = 1'b1;
+        end
+    end
+
+    always @(negedge valid) begin
+        if (captured && reads < SAMPLES) begin
+            captured = 1'b0;
+            readback[reads] = held_output;
             reads = reads + 1;
         end
     end

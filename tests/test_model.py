@@ -68,8 +68,8 @@ def test_pedestal_adds_to_the_readback(tmp_path):
 @pytest.mark.parametrize("level", [INPUT_V, -INPUT_V])
 def test_droop_over_a_known_hold_moves_toward_zero(tmp_path, level):
     # 1 mV/us over the 10 us hold and the 1.2 ns of switch edges around it
-    values = one_cell(tmp_path, LOOP_GAIN=1e12, DROOP_V_PER_S=1e3, HOLD_NS=10000.0, OFFSET_V=0.05,
-                      INPUT_V=level)
+    values = one_cell(tmp_path, LOOP_GAIN=1e12, DROOP_V_PER_S=1e3, HOLD_NS=10000.0,
+                      OFFSET_V=0.05, INPUT_V=level)
     expected = level - math.copysign(1e3 * 10001.2e-9, level)
     assert values["read"][0] == pytest.approx(expected, abs=1e-7)
 
@@ -118,8 +118,10 @@ def test_slew_limits_a_large_step(tmp_path):
 # The model on the line, with the sequencer
 # ----------------------------------------------------------------------------
 
-def test_ideal_line_returns_every_sample(tmp_path):
-    written, readback = model.run_model(str(tmp_path), "ideal", {"LOOP_GAIN": 1e12}, 16)
+@pytest.mark.parametrize("ticks", [1, 4])
+def test_ideal_line_returns_every_sample(tmp_path, ticks):
+    written, readback = model.run_model(str(tmp_path), "ideal", {"LOOP_GAIN": 1e12,
+                                                                 "TICKS": ticks}, 16)
     assert np.ptp(written) > 0.7
     assert readback == pytest.approx(written, abs=1e-6)
 
