@@ -245,17 +245,15 @@ def read_terms(inputs, errors, bitline_starts):
             "bitline_share": float(terms[2])}
 
 
-def cells_deck(path, vdd):
-    """Cells written at 0, +375 and -375 mV and read in that order, in two
-    bursts. In the first burst the bit line starts at the input as sin
-    opens for cell 0 and at the last read-back for the others, which
-    separates the pedestal, the read gain error and the bit line's share.
-    The second burst repeats every bit-line start, so the change of the
-    +375 and -375 mV cells is their loss per read. The +375 mV cell's first
-    edge gives the slew rate and bandwidth, and the output in reset before
-    it the offset."""
+def pedestal_deck(path, vdd):
+    """Cells written at 0, +375 and -375 mV and read once each, in that
+    order. The bit line starts at the input as sin opens for cell 0 and at
+    the last read-back for the others, which separates the pedestal, the
+    read gain error and the bit line's share. The +375 mV cell's edge gives
+    the slew rate and bandwidth, and the output in reset before it the
+    offset."""
     table = measure.read_table(path)
-    writes, starts, reads = read_slots(table, vdd, 3, 6)
+    writes, starts, reads = read_slots(table, vdd, 3, 3)
     time = table["time"]
     vin_all = table["vinp"] - table["vinn"]
     vout = table["voutp"] - table["voutn"]
@@ -265,18 +263,20 @@ def cells_deck(path, vdd):
     sin_open = sin_open[(sin_open > writes[-1]) & (sin_open < starts[0])]
     if sin_open.size != 1:
         raise measure.MeasureError("no opening of sin before the first read")
-    first, second = readback[:3], readback[3:]
-    bitline = np.concatenate((measure.value_at(time, vin_all, sin_open), first[:-1]))
-    figures = read_terms(vin, first - vin, bitline)
-    losses = [measure.loss_per_read_pct(vin[cell], [first[cell], second[cell]]) / 100.0
-              for cell in (1, 2)]
+    bitline = np.concatenate((measure.value_at(time, vin_all, sin_open), readback[:-1]))
+    figures = read_terms(vin, readback - vin, bitline)
     figures.update({
-        "loss_per_read": float(np.mean(losses)),
         "offset_v": float(measure.value_at(time, vout, [starts[1]])[0]),
         "bandwidth_hz": bandwidth_hz(time, vout, starts[1], reads[1]),
         "slew_v_per_s": slew_v_per_s(time, vout, starts[1], reads[1]),
     })
     return figures
+
+
+def reread_deck(path, vdd):
+    """One cell at +375 mV read three times: fraction lost per read."""
+    vin, vout = measure.readbacks(measure.read_table(path), vdd, 1, reads=3)
+    return measure.loss_per_read_pct(vin[0], vout) / 100.0
 
 
 def droop_deck(path, vdd):
@@ -333,8 +333,11 @@ def characterise(folder, vdd, header, netlist):
     run_decks.run_deck("benches/noise_fast.spice", folder, header, netlist)
     figures["noise_v"] = measure.noise_mv(measure.read_values(values_path)) / 1e3
 
-    path = run_line_deck("benches/model_cells.spice", folder, header, netlist)
-    figures.update(cells_deck(path, vdd))
+    path = run_line_deck("benches/pedestal.spice", folder, header, netlist)
+    figures.update(pedestal_deck(path, vdd))
+
+    path = run_line_deck("benches/reread.spice", folder, header, netlist)
+    figures["loss_per_read"] = reread_deck(path, vdd)
 
     path = run_line_deck("benches/droop.spice", folder, header, netlist)
     figures["droop_v_per_s"] = droop_deck(path, vdd)

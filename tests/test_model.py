@@ -305,14 +305,14 @@ def test_read_terms_that_do_not_separate_fail():
         model.read_terms(inputs[:2], np.zeros(2), np.ones(2))
 
 
-def synthetic_cells(pedestal=0.2e-3, gain=-0.002, share=-0.003, loss=0.001, offset=-0.1e-3,
+def synthetic_cells(pedestal=0.2e-3, gain=-0.002, share=-0.003, offset=-0.1e-3,
                     tau=4e-9, tick=12.5e-9, grid=0.05e-9):
-    """Three cells written at 0, +375 and -375 mV and read in two bursts,
-    each read settling as one pole from the offset."""
+    """Three cells written at 0, +375 and -375 mV and read once each,
+    settling as one pole from the offset."""
     levels = np.array([0.0, 0.375, -0.375])
     write_open = np.array([(8 * cell + 6) * tick + 100e-9 for cell in range(3)])
-    bursts = [write_open[-1] + 6 * tick, write_open[-1] + 40 * tick]
-    end = bursts[1] + 30 * tick
+    burst = write_open[-1] + 6 * tick
+    end = burst + 30 * tick
     time = np.arange(0.0, end, grid)
     vin = np.full_like(time, levels[0])
     vin[time > write_open[0] + 2 * tick] = levels[1]
@@ -327,18 +327,15 @@ def synthetic_cells(pedestal=0.2e-3, gain=-0.002, share=-0.003, loss=0.001, offs
     for cell in range(3):
         first[cell] = levels[cell] + pedestal + gain * levels[cell] + share * (levels[cell] - bitline)
         bitline = first[cell]
-    values = [first, first - loss * levels]
-    for burst, values_read in zip(bursts, values):
-        sin[(time >= burst - tick) & (time < burst + 25 * tick)] = 0.0
-        for cell in range(3):
-            start = burst + 8 * cell * tick
-            inside = (time >= start) & (time < start + 5 * tick)
-            fbgate[inside] = 0.0
-            valid[(time >= start + 4 * tick) & (time < start + 5 * tick)] = VDD
-            settled = offset + (values_read[cell] - offset) * (1 - np.exp(-(time - start) / tau))
-            vout[inside] = settled[inside]
-            vout[(time >= start + 5 * tick) & (time < start + 5 * tick + grid)] = settled[
-                (time >= start + 5 * tick) & (time < start + 5 * tick + grid)]
+    sin[(time >= burst - tick) & (time < burst + 25 * tick)] = 0.0
+    for cell in range(3):
+        start = burst + 8 * cell * tick
+        inside = (time >= start) & (time < start + 5 * tick)
+        fbgate[inside] = 0.0
+        valid[(time >= start + 4 * tick) & (time < start + 5 * tick)] = VDD
+        settled = offset + (first[cell] - offset) * (1 - np.exp(-(time - start) / tau))
+        after = (time >= start + 5 * tick) & (time < start + 5 * tick + grid)
+        vout[inside | after] = settled[inside | after]
     return {"time": time, "vinp": 0.45 + vin / 2, "vinn": 0.45 - vin / 2,
             "voutp": 0.45 + vout / 2, "voutn": 0.45 - vout / 2,
             "fbgate": fbgate, "sin": sin, "valid": valid}
@@ -352,27 +349,26 @@ def write_table(path, table):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def test_cells_deck_recovers_known_terms(tmp_path):
+def test_pedestal_deck_recovers_known_terms(tmp_path):
     path = os.path.join(str(tmp_path), "cells.txt")
     write_table(path, synthetic_cells())
-    figures = model.cells_deck(path, VDD)
+    figures = model.pedestal_deck(path, VDD)
     assert figures["pedestal_v"] == pytest.approx(0.2e-3, abs=1e-7)
     assert figures["read_gain_error"] == pytest.approx(-0.002, abs=1e-6)
     assert figures["bitline_share"] == pytest.approx(-0.003, abs=1e-6)
-    assert figures["loss_per_read"] == pytest.approx(0.001, abs=1e-5)
     assert figures["offset_v"] == pytest.approx(-0.1e-3, abs=1e-6)
     assert figures["bandwidth_hz"] == pytest.approx(1 / (2 * math.pi * 4e-9), rel=0.02)
 
 
-def test_cells_deck_with_a_read_missing_fails(tmp_path):
+def test_pedestal_deck_with_a_read_missing_fails(tmp_path):
     table = synthetic_cells()
-    table["valid"][table["time"] > table["time"][-1] - 20 * 12.5e-9] = 0.0
+    table["valid"][table["time"] > table["time"][-1] - 12 * 12.5e-9] = 0.0
     path = os.path.join(str(tmp_path), "cells.txt")
     write_table(path, table)
     with pytest.raises(measure.MeasureError):
-        model.cells_deck(path, VDD)
+        model.pedestal_deck(path, VDD)
     with pytest.raises(measure.MeasureError):
-        model.cells_deck(os.path.join(CASES, "garbled_wrdata.txt"), VDD)
+        model.pedestal_deck(os.path.join(CASES, "garbled_wrdata.txt"), VDD)
 
 
 def test_droop_rate_sign_and_size():
