@@ -13,7 +13,6 @@ import measure
 import run_decks
 
 ROOT = run_decks.ROOT
-FULL_SCALE_V = 0.8
 MODEL_SOURCES = ["model/spuram_model.sv", "rtl/spuram_sequencer.sv", "model/spuram_line_tb.sv"]
 LINE_TOP = "spuram_line_tb"
 
@@ -323,13 +322,14 @@ def run_line_deck(deck, folder, header, netlist):
 def characterise(folder, vdd, header, netlist):
     """Block decks, each read as soon as it ends."""
     figures = {}
+    for name in ("loop_read_v.txt", "loop_read_i.txt", "values.txt"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
 
     run_decks.run_deck("benches/model_loop.spice", folder, header, netlist)
     figures["loop_gain"] = loop_deck(folder)
 
     values_path = os.path.join(folder, "values.txt")
-    if os.path.exists(values_path):
-        os.remove(values_path)
     run_decks.run_deck("benches/noise_fast.spice", folder, header, netlist)
     figures["noise_v"] = measure.noise_mv(measure.read_values(values_path)) / 1e3
 

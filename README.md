@@ -85,6 +85,7 @@ pending list.
 |---|---|
 | spice/ | the blocks: spuram_ota, spuram_cmfb, spuram_bias, spuram_row, and spuram_core above them |
 | rtl/ | spuram_sequencer.sv, the access sequencer |
+| model/ | spuram_model.sv, the real-number model of the store, with its one-cell and line testbenches |
 | layout/ | spuram_row.py, which draws the row as a unit array, and the script of its picture |
 | benches/ | ngspice decks of every row, and the Python that measures them |
 | gmid/ | the gm/ID sweep and the script that makes its tables |
