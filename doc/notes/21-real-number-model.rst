@@ -1,0 +1,143 @@
+.. 21-real-number-model.rst   the real-number model and where its terms come from
+
+The real-number model and where its terms come from
+===================================================
+
+spuram_model (model/spuram_model.sv) follows the sample-and-hold of
+section 3.1 of Carmona et al., "A 0.5 um CMOS CNN Analog Random Access
+Memory Chip for Massive Image Processing". A write stores the differential
+input less the OTA offset, plus the pedestal and one draw of the sampled
+noise, when fb opens with sin closed and the cell selected. A read joins
+the cell when sel and sout are closed with fb open, and the output settles
+toward the held value plus the offset, scaled by the read loop's finite
+gain 1/(1 + 1/T), so the offset cancels. Settling is one pole at the
+extracted bandwidth, with each 50 ps step held to the extracted slew rate.
+The outputs sit at vcm plus and minus half the offset while fb is closed.
+A held value moves toward zero at the droop rate, and each read takes the
+loss per read from it. The supply, bias, speed and trim pins do nothing,
+because every parameter is extracted at one corner and one speed.
+
+Edges that the sequencer issues on one clock tick arrive in the model in
+one time step. The model takes them in the order that the row's drivers
+give them (fb opens, the cell switches move, fb closes), so a write takes
+the cell that was selected before the step. A read with fb closed shorts
+the pair and clears it, and two joined cells read back their mean, as
+two equal capacitors in the loop would.
+
+1 Read terms beyond the loop gain
+---------------------------------
+
+With the loop gain as its only read term, the model read the line at
+0.053 % FS against 0.164 % FS on the transistors at tt, so it missed the
+0.1 % FS of agreement. The missing term is the one that gives the pattern
+bench its gain error of about -0.8 % (doc/notes, summing-line coupling).
+In a read the summing node is a virtual ground whose charge sets the
+output, and charge coupled into it by wiring and switch parasitics from
+nets that move during the read stays in the result. Two such nets move by
+different amounts:
+
+* the output, which moves from the reset level to the value read, so its
+  share scales with that value (READ_GAIN_ERROR);
+* the bit line, which starts each read where it was left, at the input as
+  sin opened for the first read of a burst and at the previous read-back
+  for the others, so its share scales with the step from there
+  (BITLINE_SHARE).
+
+Both come from the pedestal deck, which writes 0, +375 and -375 mV and
+reads them in that order. Its bit-line steps of +375, +375 and -750 mV and
+its three levels separate the pedestal, the gain error and the bit line's
+share. The fit's gain error holds the finite loop gain, which the model
+applies on its own, so 1/T is added back to READ_GAIN_ERROR. Without the
+bit line's share, the -1.0 mV of the 0 V cell, nearly all of it the bit
+line's step of +375 mV, would be taken for the pedestal. In the
+alternating pattern every step is about twice the level, so that bench
+sees both shares as one gain error.
+
+2 Parameters
+------------
+
+The parameters and the deck that gives each are listed in the following
+table. All come from the store at the bench's corner with the row
+extracted, in fast mode.
+
+=================  ==========================  ======================================
+Parameter          Deck                        Taken as
+=================  ==========================  ======================================
+LOOP_GAIN          model_loop (loop_read at    differential read-loop gain at 1 kHz,
+                   speed 1)                    Middlebrook
+BANDWIDTH_HZ       pedestal                    20 % to 5 % of the +375 mV read's step
+                                               left, ln 4 time constants
+SLEW_V_PER_S       pedestal                    steepest 1 ns slope between 10 % and
+                                               90 % of the same step
+OFFSET_V           pedestal                    output in reset before that read
+PEDESTAL_V,        pedestal                    fit of the three read-backs
+READ_GAIN_ERROR,
+BITLINE_SHARE
+LOSS_PER_READ      reread                      largest change between three reads of
+                                               +375 mV
+DROOP_V_PER_S      droop                       change over 20 us with the bit line at
+                                               the opposite full scale
+NOISE_V            noise_fast                  write and read .noise estimates in
+                                               quadrature, drawn once at the write
+=================  ==========================  ======================================
+
+The loop gain at 1 kHz is lower than at a read's own time scale (doc/notes,
+read-loop gain). The model's finite-gain term is therefore slightly too
+large, and the fit takes up the difference in READ_GAIN_ERROR.
+
+3 Bench
+-------
+
+benches/model.py runs the block decks, then the transistor line
+(benches/line_fast.spice) and the model on the same tone through
+model/spuram_line_tb.sv, which holds the sequencer RTL and the model with
+the line bench's request times. Both errors are RMS over the sixteen
+cells. The transistors' error takes the .noise estimate in quadrature, as
+the line_fast bench does, and the model's has its drawn noise in the
+samples. The SNDR run writes and reads 64 bursts of a tone of 113 cycles
+in 1024 samples (113 is prime). Its input runs on a time that stops
+between write bursts, so every burst continues the phase of the one before
+and the 1024 written samples are one tone sampled at 10 MS/s.
+
+The figures at the three corners are given in the following table, with
+the row extracted.
+
+============================  ==========  ==========  ==========
+Figure                        tt          ss_cold     ff_hot
+============================  ==========  ==========  ==========
+agreement_pct (% FS)          0.0038      SS_AGREE    0.0088
+sndr_db                       56.1        SS_SNDR     54.9
+transistor_error_pct (% FS)   0.1638      SS_TR       0.1553
+model_error_pct (% FS)        0.1676      SS_MODEL    0.1641
+loop_gain_db                  65.8        SS_LOOP     57.7
+bandwidth_mhz                 30.1        SS_BW       32.1
+slew_v_per_us                 39.3        SS_SLEW     39.9
+offset_mv                     -0.109      SS_OFF      -0.127
+pedestal_mv                   0.167       SS_PED      0.206
+read_gain_error_pct           -0.245      SS_GAIN     -0.155
+bitline_share_pct             -0.313      SS_SHARE    -0.357
+loss_per_read_pct             0.094       SS_LOSS     0.044
+droop_mv_per_us               0.0116      SS_DROOP    0.0407
+noise_mv                      0.382       SS_NOISE    0.441
+============================  ==========  ==========  ==========
+
+One bench run takes about 10.5 min of CPU, of which the transistor line is
+5.8 min and the five block decks 4.6 min (loop 74 s, noise 49 s,
+pedestal 83 s, reread 78 s, droop 86 s). The model runs take under 10 s.
+
+4 Limits of the model
+---------------------
+
+A second read burst of the pedestal deck's three cells, run once as a
+design aid, moved their read-backs by -1.1, -1.6 and +2.9 mV, with every
+bit line starting where it did in the first burst. Neither the loss per
+read (0.094 %) nor the bit line's share explains that, and the model holds
+no term for it, so it describes one read per write. The model has no
+tracking lag or aperture, because its input is sampled at the fb edge
+itself, and no nonlinearity. Slow mode needs its own parameters, which
+the bench does not extract.
+
+Figures: signoff sim signoff/spuram.toml model at tt, ss_cold and ff_hot,
+extracted row. The figure without the read terms and the second read burst
+come from the same decks' data with the model run by hand and a copy of
+the pedestal deck with two read bursts, design aids that are not kept.
