@@ -105,23 +105,23 @@ the row extracted.
 ============================  ==========  ==========  ==========
 Figure                        tt          ss_cold     ff_hot
 ============================  ==========  ==========  ==========
-agreement_pct (% FS)          0.0038      SS_AGREE    0.0088
-sndr_db                       56.1        SS_SNDR     54.9
-transistor_error_pct (% FS)   0.1638      SS_TR       0.1553
-model_error_pct (% FS)        0.1676      SS_MODEL    0.1641
-loop_gain_db                  65.8        SS_LOOP     57.7
-bandwidth_mhz                 30.1        SS_BW       32.1
-slew_v_per_us                 39.3        SS_SLEW     39.9
-offset_mv                     -0.109      SS_OFF      -0.127
-pedestal_mv                   0.167       SS_PED      0.206
-read_gain_error_pct           -0.245      SS_GAIN     -0.155
-bitline_share_pct             -0.313      SS_SHARE    -0.357
-loss_per_read_pct             0.094       SS_LOSS     0.044
-droop_mv_per_us               0.0116      SS_DROOP    0.0407
-noise_mv                      0.382       SS_NOISE    0.441
+agreement_pct (% FS)          0.0038      0.0015      0.0088
+sndr_db                       56.1        57.0        54.9
+transistor_error_pct (% FS)   0.1638      0.1670      0.1553
+model_error_pct (% FS)        0.1676      0.1655      0.1641
+loop_gain_db                  65.8        67.5        57.7
+bandwidth_mhz                 30.1        27.8        32.1
+slew_v_per_us                 39.3        36.7        39.9
+offset_mv                     -0.109      -0.094      -0.127
+pedestal_mv                   0.167       0.129       0.206
+read_gain_error_pct           -0.245      -0.283      -0.155
+bitline_share_pct             -0.313      -0.270      -0.357
+loss_per_read_pct             0.094       0.082       0.044
+droop_mv_per_us               0.0116      0.0083      0.0407
+noise_mv                      0.382       0.349       0.441
 ============================  ==========  ==========  ==========
 
-One bench run takes about 10.5 min of CPU, of which the transistor line is
+One bench run takes 10 to 10.5 min of CPU, of which the transistor line is
 5.8 min and the five block decks 4.6 min (loop 74 s, noise 49 s,
 pedestal 83 s, reread 78 s, droop 86 s). The model runs take under 10 s.
 
