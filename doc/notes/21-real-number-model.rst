@@ -49,9 +49,11 @@ its three levels separate the pedestal, the gain error and the bit line's
 share. The fit's gain error holds the finite loop gain, which the model
 applies on its own, so 1/T is added back to READ_GAIN_ERROR. Without the
 bit line's share, the -1.0 mV of the 0 V cell, nearly all of it the bit
-line's step of +375 mV, would be taken for the pedestal. In the
-alternating pattern every step is about twice the level, so that bench
-sees both shares as one gain error.
+line's step of +375 mV, would be taken for the pedestal. A first bench
+that did so, with the loop gain as its only read term, read 0.130 % FS
+against 0.164 % FS, inside the limit only because that false pedestal
+stood in for the missing terms. In the alternating pattern every step is
+about twice the level, so that bench sees both shares as one gain error.
 
 2 Parameters
 ------------
