@@ -95,12 +95,38 @@ def error_figure(values_csv, out):
     figure.savefig(out, dpi=80)
 
 
+def model_figure(folder, vdd, out):
+    """Read-back errors of the model bench's transistor line and of the
+    model on the same tone, cell by cell."""
+    table = measure.read_table(os.path.join(folder, "line", "line_fast_line.txt"))
+    transistor = measure.readback_errors_mv(table, vdd)
+    written, readback = np.loadtxt(os.path.join(folder, "model_line.txt"), ndmin=2).T
+    if len(written) != measure.CELLS:
+        raise measure.MeasureError(f"{folder}: model_line.txt holds {len(written)} samples")
+    model = 1e3 * (readback - written)
+    cells = np.arange(measure.CELLS)
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.bar(cells - 0.2, transistor, 0.4, label="transistors, extracted row")
+    axis.bar(cells + 0.2, model, 0.4, label="real-number model")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("cell")
+    axis.set_ylabel("read-back error (mV)")
+    axis.legend(fontsize=8)
+    figure.suptitle("Model against transistors, line at 10 MS/s, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plots.py LINE_RUN_FOLDER LOOP_RUN_FOLDER", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: plots.py LINE_RUN_FOLDER LOOP_RUN_FOLDER MODEL_RUN_FOLDER VALUES_CSV",
+              file=sys.stderr)
         return 2
     line_figure(argv[1], 1.2, os.path.join(HERE, "line_fast_tt.png"))
     loop_figure(argv[2], os.path.join(HERE, "loop_tt.png"))
+    model_figure(argv[3], 1.2, os.path.join(HERE, "model_tt.png"))
+    error_figure(argv[4], os.path.join(HERE, "error_corners.png"))
     return 0
 
 
