@@ -102,24 +102,28 @@ between write bursts, so every burst continues the phase of the one before
 and the 1024 written samples are one tone sampled at 10 MS/s.
 
 The figures at the three corners are given in the following table, with
-the row extracted.
+the row extracted. The tt column is from a run after the line and reread
+decks took the sequencer's skew bound (doc/notes, sequencer flow), which
+moved the transistor line from 0.1638 to 0.1684 % FS and the model with it
+to within 0.0008 % FS. The ss_cold and ff_hot columns are from runs before
+that change.
 
 ============================  ==========  ==========  ==========
 Figure                        tt          ss_cold     ff_hot
 ============================  ==========  ==========  ==========
-agreement_pct (% FS)          0.0038      0.0015      0.0088
+agreement_pct (% FS)          0.0008      0.0015      0.0088
 sndr_db                       56.1        57.0        54.9
-transistor_error_pct (% FS)   0.1638      0.1670      0.1553
+transistor_error_pct (% FS)   0.1684      0.1670      0.1553
 model_error_pct (% FS)        0.1676      0.1655      0.1641
 loop_gain_db                  65.8        67.5        57.7
 bandwidth_mhz                 30.1        27.8        32.1
 slew_v_per_us                 39.3        36.7        39.9
 offset_mv                     -0.109      -0.094      -0.127
-pedestal_mv                   0.167       0.129       0.206
-read_gain_error_pct           -0.245      -0.283      -0.155
+pedestal_mv                   0.168       0.129       0.206
+read_gain_error_pct           -0.246      -0.283      -0.155
 bitline_share_pct             -0.313      -0.270      -0.357
-loss_per_read_pct             0.094       0.082       0.044
-droop_mv_per_us               0.0116      0.0083      0.0407
+loss_per_read_pct             0.080       0.082       0.044
+droop_mv_per_us               0.0115      0.0083      0.0407
 noise_mv                      0.382       0.349       0.441
 ============================  ==========  ==========  ==========
 
@@ -133,7 +137,7 @@ pedestal 83 s, reread 78 s, droop 86 s). The model runs take under 10 s.
 A second read burst of the pedestal deck's three cells, run once as a
 design aid, moved their read-backs by -1.1, -1.6 and +2.9 mV, with every
 bit line starting where it did in the first burst. Neither the loss per
-read (0.094 %) nor the bit line's share explains that, and the model holds
+read (0.08 to 0.09 %) nor the bit line's share explains that, and the model holds
 no term for it, so it describes one read per write. The model has no
 tracking lag or aperture, because its input is sampled at the fb edge
 itself, and no nonlinearity. Slow mode needs its own parameters, which
