@@ -137,10 +137,10 @@ pedestal 83 s, reread 78 s, droop 86 s). The model runs take under 10 s.
 A second read burst of the pedestal deck's three cells, run once as a
 design aid, moved their read-backs by -1.1, -1.6 and +2.9 mV, with every
 bit line starting where it did in the first burst. Neither the loss per
-read (0.08 to 0.09 %) nor the bit line's share explains that, and the model holds
-no term for it, so it describes one read per write. The model has no
-tracking lag or aperture, because its input is sampled at the fb edge
-itself, and no nonlinearity. Slow mode needs its own parameters, which
+read (0.08 to 0.09 %) nor the bit line's share explains that, and the
+model holds no term for it, so it describes one read per write. The model
+has no tracking lag or aperture, because its input is sampled at the fb
+edge itself, and no nonlinearity. Slow mode needs its own parameters, which
 the bench does not extract.
 
 Figures: signoff sim signoff/spuram.toml model at tt, ss_cold and ff_hot,
