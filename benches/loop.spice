@@ -43,7 +43,7 @@ XCLn   voutn  0      cap_cmim w=18.2u l=18.2u
 * silicon; at 1 Tohm it is absent above DC.
 xbias  vdd 0 ibias speed trim0 trim1 trim2 nbias pbias spuram_bias
 xota   vdd 0 sumn sump ap an cmc nbias pbias spuram_ota
-xcmfb  vdd 0 voutp voutn vcm cmc nbias spuram_cmfb
+xcmfb  vdd 0 voutp voutn vcm cmc nbias pbias spuram_cmfb
 xrow   vdd 0 vinp vinn voutp voutn sump sumn blp bln fb sin sout
 +      sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      spuram_row
