@@ -36,7 +36,7 @@ schematic.
        each first-stage output
    * - spuram_cmfb
      - 220 kohm rhigh sense resistors with 100 fF bypass, PMOS error pair
-       at 4 Iu, cascoded diode output cmc
+       at 8 Iu with its tail on pbias, cascoded diode output cmc
    * - spuram_bias
      - mirror of the 10 uA reference at pin ibias, four legs in slow mode,
        trimmed PMOS reference (12 + code)/16
