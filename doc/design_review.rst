@@ -179,8 +179,11 @@ the runs named in section 2 of the datasheet.
      - blocks two planted faults
      - A circuit slip that lowers an extracted model parameter, with its own
        row, and a logic slip that breaks invariant 1 or 4.
-     - not built yet, listed in signoff/pending with the model and the
-       sequencer's bench.
+     - The input cascodes' gate taken from vcasn in place of vcasp lowers
+       the model's T at tt from 65.8 to 44.6 dB, caught by the row
+       model_loop_gain (at least 60 dB). A read reset of one tick gives
+       3,322 failures in the sequencer's bench (note 22). Both are planted
+       faults in signoff/spuram.toml.
    * - S1
      - A slow read held through a fast write joined its first cell after
        six ticks (75 ns) of reset, where slow mode needs two positions
