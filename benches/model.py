@@ -410,12 +410,9 @@ def main(argv):
     if len(argv) != 1:
         print("usage: model.py", file=sys.stderr)
         return 2
-    environment = {}
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(key):
-            print(f"model.py: {key} not set", file=sys.stderr)
-            return 2
-        environment[key] = os.environ[key]
+    environment = run_decks.signoff_environment("model.py")
+    if environment is None:
+        return 2
     try:
         vdd = float(environment["SIGNOFF_VDD"])
         figures = bench(environment["SIGNOFF_DIR"], vdd, environment["SIGNOFF_HEADER"],

@@ -69,16 +69,25 @@ def run_deck(deck, folder, header, netlist):
         raise measure.MeasureError(f"{deck}: {reason}, see {log}")
 
 
+def signoff_environment(program):
+    """The run's folder, header, netlist and supply that signoff sets, or
+    None, with the missing name printed."""
+    environment = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            print(f"{program}: {key} not set", file=sys.stderr)
+            return None
+        environment[key] = os.environ[key]
+    return environment
+
+
 def main(argv):
     if len(argv) < 3 or argv[1] not in measure.BENCHES:
         print("usage: run_decks.py BENCH DECK [DECK ...]", file=sys.stderr)
         return 2
-    environment = {}
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(key):
-            print(f"run_decks.py: {key} not set", file=sys.stderr)
-            return 2
-        environment[key] = os.environ[key]
+    environment = signoff_environment("run_decks.py")
+    if environment is None:
+        return 2
     try:
         for deck in argv[2:]:
             run_deck(deck, environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"],
