@@ -212,47 +212,47 @@ rows are given in the following table.
    * - RMS error at 10 MS/s (% FS)
      - 0.4
      - 0.168
+     - 0.185
      - 0.167
-     - 0.155
    * - RMS error at 2.5 MS/s (% FS)
      - 0.4
+     - 0.286
      - 0.285
-     - 0.270
-     - 0.313
+     - 0.322
    * - Worst cell of the DC pattern (mV)
      - 8
-     - 3.44
-     - 3.22
-     - 3.53
+     - 3.51
+     - 3.46
+     - 3.69
    * - Droop over 20 us (mV)
      - 4
      - 0.23
      - 0.17
-     - 0.81
+     - 0.88
    * - Differential phase margin, worst of write and read (deg), slow / fast
      - 55
-     - 65.3 / 74.8
-     - 65.5 / 74.1
-     - 62.3 / 69.9
+     - 65.2 / 74.8
+     - 65.2 / 73.9
+     - 62.3 / 70.0
    * - Common-mode phase margin, worst of write and read (deg), slow / fast
      - 55
-     - 64.9 / 71.9
-     - 69.1 / 76.1
-     - 57.5 / 62.8
+     - 67.0 / 75.1
+     - 70.8 / 78.5
+     - 59.6 / 65.6
    * - Output common mode after start-up (mV), slow / fast
      - 10
-     - 0.9 / 1.4
-     - 5.0 / 4.7
-     - 4.5 / 4.8
+     - 0.7 / 1.1
+     - 0.8 / 3.2
+     - 1.5 / 0.1
    * - First read-back after start-up (mV), slow / fast
      - 8
-     - 0.50 / 0.53
-     - 0.67 / 0.72
-     - 0.18 / 0.14
+     - 0.49 / 0.53
+     - 0.65 / 0.71
+     - 0.18 / 0.15
 
 The pedestal, mean plus and minus three sigma over 30 fixed-seed mismatch
 samples at tt, lies between -1.90 and -0.27 mV for a cell written at 0 V,
-between -2.44 and -1.37 mV at +375 mV and between +2.80 and +4.04 mV at
+between -2.43 and -1.40 mV at +375 mV and between +2.82 and +4.03 mV at
 -375 mV, against a limit of 6 mV.
 
 The supply power of the store at tt is given in the following table,
@@ -271,11 +271,11 @@ bursts, so over a line time it costs less than this figure.
      - Limit (mW)
      - Sequencer, flow report (mW)
    * - 10 MS/s
-     - 0.615
+     - 0.668
      - 1.2
      - 0.41
    * - 2.5 MS/s
-     - 0.188
+     - 0.204
      - 0.4
      - 0.41
 
@@ -294,23 +294,23 @@ figures as the ramped start-up within 0.01 mV.
    * - One cell written at +375 mV and read back (mV)
      - 1.5
      - 0.67
-     - 0.86
-     - 0.26
+     - 0.85
+     - 0.28
    * - Change of a +375 mV cell from one read to the next (%)
      - 0.1
-     - 0.080
-     - 0.082
-     - 0.044
+     - 0.079
+     - 0.069
+     - 0.055
    * - Gain error of the DC pattern, straight-line fit (%)
      - 0.15
      - -0.85
-     - -0.81
-     - -0.84
+     - -0.86
+     - -0.86
    * - Read-loop gain at 1 kHz (dB), slow / fast
      - 60
      - 68.1 / 65.8
      - 70.3 / 67.5
-     - 57.2 / 57.7
+     - 57.2 / 57.5
 
 The last two rows are not met and are listed in signoff/pending with the
 three attempts behind each. The gain error comes from charge that reaches
@@ -518,7 +518,7 @@ the values.csv of the signoff run named in section 5.
 10 Limitations
 ==============
 
-- Each read takes 0.04 to 0.08 % of the held value with it, because the
+- Each read takes 0.06 to 0.08 % of the held value with it, because the
   summing node keeps its share of the output when the cell is released.
   A value read several times loses that share each time.
 - Charge coupled into the summing node during a read from the output and

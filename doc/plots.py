@@ -2,6 +2,7 @@
 # plots.py   datasheet figures from the runs of a signoff report
 # ----------------------------------------------------------------------------
 
+import csv
 import os
 import sys
 
@@ -68,10 +69,8 @@ def error_figure(values_csv, out):
     """Read-back error of the line benches per corner and mode, from a
     signoff report's values.csv."""
     rows = {}
-    with open(values_csv) as handle:
-        header = handle.readline().strip().split(",")
-        for line in handle:
-            fields = dict(zip(header, line.strip().split(",")))
+    with open(values_csv, newline="") as handle:
+        for fields in csv.DictReader(handle):
             rows.setdefault(fields["row"], {})[fields["where"]] = float(fields["value"])
     corners = ["tt", "ss_cold", "ff_hot"]
     modes = [("error_fast", "10 MS/s"), ("error_slow", "2.5 MS/s")]
@@ -88,8 +87,8 @@ def error_figure(values_csv, out):
     axis.axhline(0.4, color="grey", linewidth=0.8, linestyle="--", label="limit")
     axis.set_xticks(place, corners)
     axis.set_ylabel("RMS error (% FS)")
-    axis.set_ylim(0, 0.45)
-    axis.legend(fontsize=8)
+    axis.set_ylim(0, 0.5)
+    axis.legend(fontsize=8, loc="upper left", ncol=3)
     figure.suptitle("Line read-back error, extracted row, noise estimate added", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
