@@ -30,29 +30,37 @@ The figures below are from the whole store with the row extracted from its
 layout (capacitance only), the OTA, CMFB and bias as schematics (kit
 resistors and capacitors, estimated wire loads outside the row) and the
 sequencer RTL in d_cosim, made by `signoff run signoff/spuram.toml` on
-2026-12-20, and show typical (tt, 1.2 V, 27 C). The loop rows come from
-`signoff sim signoff/spuram.toml loop` on the same day. The same runs at
-ss_cold and ff_hot are in section 5 of [doc/datasheet.rst](doc/datasheet.rst).
+2026-12-20, and show typical (tt, 1.2 V, 27 C). The model, sequencer and
+flow rows come from the same run. The same run at ss_cold and ff_hot is in
+section 5 of [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| Read-back error, 10 MS/s (line_fast) | 0.164 % FS | 0.4 % FS |
-| Read-back error, 2.5 MS/s (line_slow) | 0.285 % FS | 0.4 % FS |
-| Worst cell of the DC pattern (pattern) | 3.44 mV | 8 mV |
+| Read-back error, 10 MS/s (line_fast) | 0.168 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.286 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 3.51 mV | 8 mV |
 | Pedestal, mean minus three sigma of 30 samples | -1.90 mV | -6 mV |
-| Phase margin, differential loop, worst mode | 65.3 deg | 55 deg |
-| Phase margin, common-mode loop, worst mode | 64.9 deg | 55 deg |
-| Output common mode after start-up, worst mode | 1.4 mV | 10 mV |
-| Power at 10 MS/s | 0.61 mW | 1.2 mW |
-| Power at 2.5 MS/s | 0.19 mW | 0.4 mW |
+| Phase margin, differential loop, worst mode | 65.2 deg | 55 deg |
+| Phase margin, common-mode loop, worst mode | 67.0 deg | 55 deg |
+| Output common mode after start-up, worst mode | 1.1 mV | 10 mV |
+| Power of the store at 10 MS/s (transistors) | 0.67 mW | 1.2 mW |
+| Power of the store at 2.5 MS/s (transistors) | 0.20 mW | 0.4 mW |
+| Model against transistors, RMS error at 10 MS/s | 0.0008 % FS | 0.1 % FS |
+| Model SNDR over 1024 samples (stretch) | 56.1 dB | 45 dB |
+| Sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 |
+| Sequencer flow: route violations, worst setup and hold slack | 0, 0.008 ns, 0.167 ns | 0, 0, 0 |
+| Sequencer power at 80 MHz, clock running (flow report) | 0.41 mW | none |
 
-Every row of the specification that has its bench is met at tt, ss_cold
-and ff_hot in those runs, with the row extracted. Two rows of the project's
-own are not met (the DC pattern's gain error, -0.85 % against 0.15 %, and
-the read-loop gain at ff_hot, 57.2 dB against 60 dB), and the parts not
-built yet are listed in [signoff/pending](signoff/pending), which CI prints.
-The drawn row passes DRC and LVS in its own configuration,
-`signoff/spuram_row.toml`.
+The store's power is the supply current of the transistor line bench,
+while the sequencer's comes from the flow's power report with every input
+toggling 0.1 times per cycle, and is not simulated as transistors. Every
+row of the specification is met at tt, ss_cold and ff_hot in that run,
+with the row extracted, and the four planted faults are caught. Two rows
+of the project's own are not met after three recorded attempts each (the
+DC pattern's gain error, -0.86 % against 0.15 %, and the read-loop gain at
+ff_hot, 57.2 dB against 60 dB), and stay in
+[signoff/pending](signoff/pending), which CI prints. The drawn row passes
+DRC and LVS in its own configuration, `signoff/spuram_row.toml`.
 
 ## 2 Commands
 
