@@ -338,9 +338,9 @@ settling as one pole with a slew limit. The model bench (benches/model.py)
 takes every parameter from short block decks of the store at the same
 corner with the extracted row, in fast mode, then runs the transistor line
 and the model on the same 1.1035 MHz tone and compares their RMS errors.
-The parameters and figures are given in the following table (signoff sim
-signoff/spuram.toml model at each corner, 2026-12-20, extracted row). The
-row model_loop_gain of the project's own holds T at tt to at least 60 dB.
+The parameters and figures are given in the following table (model bench
+at each corner, 2026-12-20, extracted row). The row model_loop_gain of the
+project's own holds T at tt to at least 60 dB.
 
 .. list-table::
    :header-rows: 1
@@ -351,66 +351,65 @@ row model_loop_gain of the project's own holds T at tt to at least 60 dB.
      - ff_hot
    * - Agreement with the transistors (% FS), limit 0.1 at tt
      - 0.0008
-     - 0.0015
-     - 0.0088
+     - 0.0200
+     - 0.0019
    * - SNDR over 1024 samples (dB), stretch 45 at tt
      - 56.1
      - 57.0
      - 54.9
    * - Transistor line error (% FS)
      - 0.168
+     - 0.185
      - 0.167
-     - 0.155
    * - Model line error (% FS)
      - 0.168
+     - 0.165
      - 0.166
-     - 0.164
    * - T, read-loop gain at 1 kHz (dB)
      - 65.8
      - 67.5
-     - 57.7
+     - 57.5
    * - Bandwidth (MHz)
-     - 30.1
-     - 27.8
+     - 30.2
+     - 27.7
      - 32.1
    * - Slew rate (V/us)
      - 39.3
      - 36.7
-     - 39.9
+     - 39.8
    * - Offset (mV)
      - -0.109
      - -0.094
      - -0.127
    * - Pedestal (mV)
      - 0.168
-     - 0.129
-     - 0.206
+     - 0.128
+     - 0.208
    * - Read gain error beyond 1/T (%)
      - -0.246
-     - -0.283
-     - -0.155
+     - -0.281
+     - -0.160
    * - Bit line's share of its step (%)
      - -0.313
      - -0.270
-     - -0.357
+     - -0.356
    * - Loss per read (%)
-     - 0.080
-     - 0.082
-     - 0.044
+     - 0.079
+     - 0.069
+     - 0.055
    * - Droop (mV/us)
      - 0.0115
      - 0.0083
-     - 0.0407
+     - 0.0442
    * - Noise, write and read (mV RMS)
      - 0.382
      - 0.349
-     - 0.441
+     - 0.442
 
-The ss_cold and ff_hot columns come from runs of the model bench before the
-line bench applied the sequencer's skew bound, which moved the tt line
-error from 0.164 to 0.168 % FS. The model describes one read per write, in
-fast mode, and holds no tracking lag, aperture or nonlinearity (doc/notes,
-real-number model).
+The tt column is the signoff run of section 5, and the ss_cold and ff_hot
+columns are signoff sim runs of the same tree. The model describes one
+read per write, in fast mode, and holds no tracking lag, aperture or
+nonlinearity (doc/notes, real-number model).
 
 7 Access sequencer
 ==================

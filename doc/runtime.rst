@@ -13,8 +13,8 @@ The time of each bench's run at tt is given in the following table, with
 the row extracted. It is the span from a run's first file to its last in
 the folders of ``signoff run signoff/spuram.toml`` on the 8-core
 development machine on 2026-12-20, with one ngspice thread per run and
-eight runs at a time, so it stands for the run's CPU time. The store has
-690 PSP devices and 2,220 extracted wiring capacitors.
+eight runs at a time, so for a single deck it stands for the run's CPU
+time. The store has 690 PSP devices and 2,220 extracted wiring capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -24,47 +24,54 @@ eight runs at a time, so it stands for the run's CPU time. The store has
      - Time
    * - pattern
      - 1
-     - 5 min 48 s
+     - 5 min 12 s
    * - line_fast (transient and .noise)
      - 1
-     - 6 min 33 s
+     - 6 min 0 s
    * - line_slow (transient and .noise)
      - 1
-     - 9 min 51 s
+     - 9 min 39 s
    * - pedestal
      - 30 mismatch samples
-     - 34 min 23 s, 60 to 72 s each
+     - 36 min 29 s, 68 to 77 s each
    * - single_high
      - 1
-     - 37 s
+     - 39 s
    * - reread
      - 1
-     - 58 s
+     - 74 s
    * - droop
      - 1
-     - 1 min 20 s
+     - 73 s
    * - loop
      - 2 (both modes)
-     - 4 min 43 s
+     - 4 min 5 s
    * - startup
      - 2 (both modes)
-     - 1 min 46 s
+     - 1 min 42 s
    * - startup_late
      - 2 (both modes)
-     - 1 min 29 s
+     - 1 min 59 s
+   * - model (block decks and transistor line, two decks at a time)
+     - 1, tt only
+     - 4 min 46 s of wall time, about 10 min of CPU
+   * - sequencer and reset (Icarus)
+     - 1 each, no corner
+     - 7 s
+   * - flow (OpenROAD, two threads)
+     - 1, no corner
+     - 2 min 50 s of wall time, about 3.6 min of CPU
 
 2 Whole run
 ===========
 
-``signoff run signoff/spuram.toml`` over the three corners, with its planted
-fault (single_high rerun at the three corners on a patched copy), took
-17 min 33 s of wall time and 127 min 29 s of CPU on 8 cores (2026-12-20).
-The row's own configuration adds DRC, LVS, extraction and three runs of
-row_track of about 75 s each. The whole of .ci/run on a clean clone with an
-empty HOME, both configurations and their faults included, took 23 min 3 s
-of wall time and 154 min 48 s of CPU on 8 cores (2026-12-20). On 2 cores
-that is about 80 minutes, within the 200 CPU minutes that the budget allows
-and the 120 minutes of CI.
+``make signoff`` (``signoff run`` on signoff/spuram.toml over the three
+corners with its three planted faults, then on signoff/spuram_row.toml
+with its own) took 25 min 17 s of wall time and 153 min 15 s of CPU on
+8 cores (2026-12-20). The spec checks of the store took 19 min 25 s and
+its faults 4 min 35 s, of which the model bench rerun on the patched OTA
+is the longest. On 2 cores the CPU time gives about 80 minutes, within the
+120 minutes of CI.
 
 3 Where the time goes
 =====================

@@ -102,29 +102,28 @@ between write bursts, so every burst continues the phase of the one before
 and the 1024 written samples are one tone sampled at 10 MS/s.
 
 The figures at the three corners are given in the following table, with
-the row extracted. The tt column is from a run after the line and reread
-decks took the sequencer's skew bound (doc/notes, sequencer flow), which
-moved the transistor line from 0.1638 to 0.1684 % FS and the model with it
-to within 0.0008 % FS. The ss_cold and ff_hot columns are from runs before
-that change.
+the row extracted, from the tree in which the line and reread decks apply
+the sequencer's skew bound (doc/notes, sequencer flow) and the CMFB tail
+hangs on pbias (doc/notes, output common mode under mismatch). Before
+those two changes the agreement was 0.0038, 0.0015 and 0.0088 % FS.
 
 ============================  ==========  ==========  ==========
 Figure                        tt          ss_cold     ff_hot
 ============================  ==========  ==========  ==========
-agreement_pct (% FS)          0.0008      0.0015      0.0088
+agreement_pct (% FS)          0.0008      0.0200      0.0019
 sndr_db                       56.1        57.0        54.9
-transistor_error_pct (% FS)   0.1684      0.1670      0.1553
-model_error_pct (% FS)        0.1676      0.1655      0.1641
-loop_gain_db                  65.8        67.5        57.7
-bandwidth_mhz                 30.1        27.8        32.1
-slew_v_per_us                 39.3        36.7        39.9
+transistor_error_pct (% FS)   0.1684      0.1852      0.1675
+model_error_pct (% FS)        0.1676      0.1651      0.1656
+loop_gain_db                  65.8        67.5        57.5
+bandwidth_mhz                 30.2        27.7        32.1
+slew_v_per_us                 39.3        36.7        39.8
 offset_mv                     -0.109      -0.094      -0.127
-pedestal_mv                   0.168       0.129       0.206
-read_gain_error_pct           -0.246      -0.283      -0.155
-bitline_share_pct             -0.313      -0.270      -0.357
-loss_per_read_pct             0.080       0.082       0.044
-droop_mv_per_us               0.0115      0.0083      0.0407
-noise_mv                      0.382       0.349       0.441
+pedestal_mv                   0.168       0.128       0.208
+read_gain_error_pct           -0.246      -0.281      -0.160
+bitline_share_pct             -0.313      -0.270      -0.356
+loss_per_read_pct             0.079       0.069       0.055
+droop_mv_per_us               0.0115      0.0083      0.0442
+noise_mv                      0.382       0.349       0.442
 ============================  ==========  ==========  ==========
 
 One bench run takes 10 to 10.5 min of CPU, of which the transistor line is
@@ -143,7 +142,7 @@ has no tracking lag or aperture, because its input is sampled at the fb
 edge itself, and no nonlinearity. Slow mode needs its own parameters, which
 the bench does not extract.
 
-Figures: signoff sim signoff/spuram.toml model at tt, ss_cold and ff_hot,
-extracted row. The figure without the read terms and the second read burst
+Figures: signoff run signoff/spuram.toml (tt) and signoff sim
+signoff/spuram.toml model (ss_cold, ff_hot), 2026-12-20, extracted row. The figure without the read terms and the second read burst
 come from the same decks' data with the model run by hand and a copy of
 the pedestal deck with two read bursts, design aids that are not kept.
