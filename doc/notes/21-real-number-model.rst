@@ -143,6 +143,7 @@ edge itself, and no nonlinearity. Slow mode needs its own parameters, which
 the bench does not extract.
 
 Figures: signoff run signoff/spuram.toml (tt) and signoff sim
-signoff/spuram.toml model (ss_cold, ff_hot), 2026-12-20, extracted row. The figure without the read terms and the second read burst
-come from the same decks' data with the model run by hand and a copy of
-the pedestal deck with two read bursts, design aids that are not kept.
+signoff/spuram.toml model (ss_cold, ff_hot), 2026-12-20, extracted row.
+The figure without the read terms and the second read burst come from the
+same decks' data with the model run by hand and a copy of the pedestal
+deck with two read bursts, design aids that are not kept.
