@@ -528,8 +528,9 @@ the values.csv of the signoff run named in section 5.
   line rows, with smaller steps, are met.
 - At ff_hot the read-loop gain at 1 kHz is 57.2 dB in slow mode, under the
   project's own 60 dB.
-- Under mismatch the output common mode after start-up can sit up to about
-  10 mV from vcm (doc/mismatch.rst).
+- Under mismatch the output common mode after start-up sat up to 6.0 mV
+  from vcm in ten fixed-seed samples at tt, against 10 mV (make mismatch,
+  doc/mismatch.rst).
 - A second read of the same cells does not repeat the first exactly, and
   the model covers one read per write.
 - Noise is an estimate from .noise, because ngspice has no periodic noise
@@ -544,7 +545,10 @@ extracted row, both modes where a row asks for them, 30 mismatch samples of
 the pedestal at tt, the model bench, the sequencer's bench, its reset test
 and its flow at their one corner, the row's own configuration (DRC, LVS,
 extraction and tracking at the three corners), and the four planted
-faults. The crossed corners and the mismatch runs outside CI are recorded
-in corners.rst and mismatch.rst. Not run: trim codes other than 4, the
-model in slow mode, and the sequencer's routed netlist in the transistor
-benches, which run its RTL. The open rows are listed in signoff/pending.
+faults. The mismatch sweep outside CI (``make mismatch``, ten samples) is
+recorded in mismatch.rst. The crossed corners in corners.rst
+(``make corners``) were run before the CMFB tail moved to pbias and before
+the benches applied the sequencer's skew, and were not run again. Not run:
+trim codes other than 4, the model in slow mode, and the sequencer's routed
+netlist in the transistor benches, which run its RTL. The open rows are
+listed in signoff/pending.

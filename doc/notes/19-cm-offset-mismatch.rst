@@ -160,6 +160,7 @@ the fix taken from datasheet section 5.
      - 0.188
      - 0.204
 
-The full ``make mismatch``, which also runs line_fast over the ten
-samples, was not run after the fix, so doc/mismatch.rst still holds the
-sweep from before it.
+The full ``make mismatch`` was run again after the fix (2026-12-20,
+doc/mismatch.rst): the worst output common mode over ten samples is
+5.98 mV in slow mode and 4.69 mV in fast mode, and the worst line error
+0.178 % FS.
