@@ -70,8 +70,12 @@ corners with its three planted faults, then on signoff/spuram_row.toml
 with its own) took 25 min 17 s of wall time and 153 min 15 s of CPU on
 8 cores (2026-12-20). The spec checks of the store took 19 min 25 s and
 its faults 4 min 35 s, of which the model bench rerun on the patched OTA
-is the longest. On 2 cores the CPU time gives about 80 minutes, within the
-120 minutes of CI.
+is the longest. The whole of .ci/run on a clean clone with an empty HOME,
+both configurations and their four faults included, took 29 min 8 s of
+wall time and 165 min 27 s of CPU on 8 cores (2026-12-20, exit 0), within
+the 30 minutes that CI aims at but with little to spare: the spec checks
+of the store took 20 min 56 s and its faults 5 min 57 s. On 2 cores the
+CPU time gives about 85 minutes, within the 120 minutes of CI.
 
 3 Where the time goes
 =====================
