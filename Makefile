@@ -15,7 +15,7 @@ export TMPDIR    := /tmp
 
 .PHONY: all setup logic gmid layout test line signoff check corners mismatch flow clean
 
-all: $(BUILD)/spuram_sequencer.vvp $(BUILD)/spuram_line_tb.vvp logic gmid layout
+all: $(BUILD)/spuram_sequencer.vvp logic gmid layout
 
 setup:
 	bash tools/setup.sh
@@ -36,11 +36,6 @@ $(BUILD)/sequencer_tb.vvp: benches/sequencer_tb.sv rtl/spuram_sequencer.sv model
 $(BUILD)/reset_tb.vvp: benches/reset_tb.sv rtl/spuram_sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s reset_tb -o $@ $^
-
-# The model bench compiles its own copies with the extracted parameters.
-$(BUILD)/spuram_line_tb.vvp: model/spuram_model.sv rtl/spuram_sequencer.sv model/spuram_line_tb.sv
-	mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Sizing tables

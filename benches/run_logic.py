@@ -8,7 +8,6 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TIME_LIMIT_S = 600
 
 # Each bench prints its figures once, at its end. required are those that
 # must be there, positive those that show the bench checked something.
@@ -75,12 +74,9 @@ def run(bench, folder):
         raise LogicError(f"make {settings['target']} failed:\n{build.stdout}{build.stderr}")
 
     # vvp runs in the output folder, so nothing it writes lands in the tree.
-    try:
-        result = subprocess.run(["vvp", "-n", os.path.join(ROOT, settings["target"])],
-                                cwd=folder, capture_output=True, text=True,
-                                timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"vvp did not finish in {TIME_LIMIT_S} s")
+    # Each testbench bounds its own simulated time.
+    result = subprocess.run(["vvp", "-n", os.path.join(ROOT, settings["target"])],
+                            cwd=folder, capture_output=True, text=True)
     log = os.path.join(folder, f"{bench}_tb.log")
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)

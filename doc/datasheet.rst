@@ -320,7 +320,8 @@ the output (doc/notes, summing-line coupling). The read-loop gain at
 ff_hot is taken at 1 kHz from an operating point in which the floating
 summing nodes sit at 0.38 V (doc/notes, read-loop gain).
 
-The noise estimate is 0.33 to 0.44 mV RMS differential: kT/C and switch
+The noise estimate of the line benches is 0.33 to 0.44 mV RMS
+differential (signoff run, extracted row): kT/C and switch
 noise sampled in the write phase and OTA noise in the read phase, each
 integrated from 100 kHz to 10 GHz. Below 100 kHz the write and the read of
 one cell cancel the noise as a correlated double sample.

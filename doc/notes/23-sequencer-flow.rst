@@ -47,6 +47,11 @@ The loads were taken from the gate charge that each control pin of
 spuram_row draws over a 0 to 1.2 V edge at tt (10.3, 31.4, 4.9 and
 5.3 fF), with 5 fF added for the wire to the row.
 
+Synthesis: the flow takes the clock period that it hands to ABC from a
+line ``set clk_period`` in the SDC. The first SDC gave the period directly
+to create_clock, and synthesis was run with a period of 0, so the SDC now
+keeps that variable.
+
 Skew: the row orders the edges that one clock tick issues in steps of 0.3
 to 0.5 ns, so the switch lines must leave the sequencer together. The
 skew is the spread of the arrival times at the block's pins over fb, sin,
