@@ -320,8 +320,8 @@ def run_line_deck(deck, folder, header, netlist):
 # Bench
 # ----------------------------------------------------------------------------
 
-def characterise(folder, vdd, header, netlist):
-    """Block decks, each read as soon as it ends."""
+def characterise_loop(folder, header, netlist):
+    """Loop gain and noise decks, each read as soon as it ends."""
     figures = {}
     for name in ("loop_read_v.txt", "loop_read_i.txt", "values.txt"):
         if os.path.exists(os.path.join(folder, name)):
@@ -333,7 +333,13 @@ def characterise(folder, vdd, header, netlist):
     values_path = os.path.join(folder, "values.txt")
     run_decks.run_deck("benches/noise_fast.spice", folder, header, netlist)
     figures["noise_v"] = measure.noise_mv(measure.read_values(values_path)) / 1e3
+    return figures
 
+
+def characterise_cells(folder, vdd, header, netlist):
+    """Cell decks, each read as soon as it ends."""
+    os.makedirs(folder, exist_ok=True)
+    figures = {}
     path = run_line_deck("benches/pedestal.spice", folder, header, netlist)
     figures.update(pedestal_deck(path, vdd))
 
@@ -372,11 +378,14 @@ def transistor_errors_mv(folder, vdd, header, netlist):
 
 
 def bench(folder, vdd, header, netlist):
-    # The transistor line runs beside the block decks, in a folder of its
-    # own, so the bench takes the time of the longer of the two.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # The transistor line, the loop and noise decks and the cell decks run
+    # side by side, each in a folder of its own, so the bench takes about
+    # the time of the transistor line alone.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         line = pool.submit(transistor_errors_mv, os.path.join(folder, "line"), vdd, header, netlist)
-        figures = characterise(folder, vdd, header, netlist)
+        cells = pool.submit(characterise_cells, os.path.join(folder, "cells"), vdd, header, netlist)
+        figures = characterise_loop(folder, header, netlist)
+        figures.update(cells.result())
         errors = line.result()
     parameters = model_parameters(figures)
     transistor = measure.rms_error_pct(errors, 1e3 * figures["noise_v"])

@@ -52,9 +52,9 @@ time. The store has 690 PSP devices and 2,220 extracted wiring capacitors.
    * - startup_late
      - 2 (both modes)
      - 1 min 59 s
-   * - model (block decks and transistor line, two decks at a time)
+   * - model (block decks and transistor line side by side)
      - 1, tt only
-     - 4 min 46 s of wall time, about 10 min of CPU
+     - 4 min 46 s of wall time (two decks at a time), about 10 min of CPU
    * - sequencer and reset (Icarus)
      - 1 each, no corner
      - 7 s

@@ -90,10 +90,10 @@ large, and the fit takes up the difference in READ_GAIN_ERROR.
 3 Bench
 -------
 
-benches/model.py runs the block decks, then the transistor line
-(benches/line_fast.spice) and the model on the same tone through
-model/spuram_line_tb.sv, which holds the sequencer RTL and the model with
-the line bench's request times. Both errors are RMS over the sixteen
+benches/model.py runs the block decks and the transistor line
+(benches/line_fast.spice) side by side, then the model on the same tone
+through model/spuram_line_tb.sv, which holds the sequencer RTL and the
+model with the line bench's request times. Both errors are RMS over the sixteen
 cells. The transistors' error takes the .noise estimate in quadrature, as
 the line_fast bench does, and the model's has its drawn noise in the
 samples. The SNDR run writes and reads 64 bursts of a tone of 113 cycles
@@ -128,7 +128,9 @@ noise_mv                      0.382       0.349       0.442
 
 One bench run takes 10 to 10.5 min of CPU, of which the transistor line is
 5.8 min and the five block decks 4.6 min (loop 74 s, noise 49 s,
-pedestal 83 s, reread 78 s, droop 86 s). The model runs take under 10 s.
+pedestal 83 s, reread 78 s, droop 86 s). The line, the loop and noise
+decks and the three cell decks run as three parallel chains, so the bench
+takes about 6 min of wall time. The model runs take under 10 s.
 
 4 Limits of the model
 ---------------------
