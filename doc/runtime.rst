@@ -71,11 +71,43 @@ with its own) took 25 min 17 s of wall time and 153 min 15 s of CPU on
 8 cores (2026-12-20). The spec checks of the store took 19 min 25 s and
 its faults 4 min 35 s, of which the model bench rerun on the patched OTA
 is the longest. The whole of .ci/run on a clean clone with an empty HOME,
-both configurations and their four faults included, took 29 min 8 s of
-wall time and 165 min 27 s of CPU on 8 cores (2026-12-20, exit 0), within
-the 30 minutes that CI aims at but with little to spare: the spec checks
-of the store took 20 min 56 s and its faults 5 min 57 s. On 2 cores the
-CPU time gives about 85 minutes, within the 120 minutes of CI.
+both configurations and their four faults included, was run four times on
+8 cores on 2026-12-20, each with exit 0. The run times are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Wall time
+     - CPU time
+     - Spec checks of the store
+   * - model bench with two chains
+     - 29 min 8 s
+     - 165 min 27 s
+     - 20 min 56 s
+   * - the same, logic runner without its wall-clock limit
+     - 30 min 11 s
+     - 176 min 18 s
+     - 22 min 41 s
+   * - model bench with three chains (the tree as it stands)
+     - 30 min 21 s
+     - 171 min 49 s
+     - 22 min 2 s
+   * - both configurations side by side (not kept)
+     - 31 min 11 s
+     - 185 min 32 s
+     - 24 min 25 s
+
+The whole run therefore sits at the 30 minutes that CI aims at, not
+safely inside them: the spec checks alone vary by 1.5 minutes between
+identical trees. signoff starts the model bench after the start-up runs,
+because its rows follow theirs in the specification, so its transistor
+line (about 6 minutes) ends the spec checks alone, and its rerun under
+the planted cascode fault (about 6 minutes) is most of the faults. Running
+the drawn row's configuration beside the store's did not shorten the run
+and was taken out. On 2 cores the CPU time gives about 90 minutes, within
+the 120 minutes of CI.
 
 3 Where the time goes
 =====================
