@@ -69,18 +69,8 @@ line: setup all
 # Every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, each in its own folder, so the short
-# one of the drawn row costs no wall time. Their reports follow in turn.
 signoff: all
-	pids=""; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
-	    pids="$$pids $$!"; \
-	done; \
-	status=0; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; \
-	exit $$status
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: setup test signoff
 
