@@ -14,12 +14,13 @@
 * The store powers up from zero node voltages (uic) and settles with the
 * clock stopped until e0, where the write request is sampled. A read request
 * held through the write burst is taken at the first idle edge after it,
-* one tick past its end.
+* one tick past its end. The read burst adds three positions of lead-in and
+* one of tail to its sixteen slots.
 .param tick     = 12.5n
 .param e0       = {1u + m*0.5u}
 .param read0    = {e0 + (128*m + 1)*tick}
-.param line_end = {read0 + 129*m*tick}
-.param clkstop  = {e0 + (258*m + 3)*tick + 9n}
+.param line_end = {read0 + 132*m*tick}
+.param clkstop  = {e0 + (261*m + 3)*tick + 9n}
 .param tstop    = {line_end + 2*tick}
 
 * ----------------------------------------------------------------------------

@@ -18,7 +18,7 @@
 * ----------------------------------------------------------------------------
 .param tick    = 12.5n
 .param wticks  = {8*m*cells}
-.param rticks  = {m + 8*m*cells}
+.param rticks  = {4*m + 8*m*cells}
 .param cut     = {e0 + (wticks + 1)*tick}
 .param r0      = {e0 + (wticks + 4)*tick}
 .param rperiod = {(rticks + 4)*tick}

@@ -27,30 +27,38 @@ module spuram_sequencer (
     // ------------------------------------------------------------------------
     // Burst state
     // ------------------------------------------------------------------------
+    // A read burst runs a lead-in, its slots and a tail. The lead-in opens
+    // sin, closes sout one position later and holds two positions of reset
+    // with sout closed, so the output precharges the bit line before the
+    // first join. The tail opens sout one position before idle closes sin.
+    localparam logic [1:0] SLOTS = 2'd0;
+    localparam logic [1:0] LEAD  = 2'd1;
+    localparam logic [1:0] TAIL  = 2'd2;
+
+    localparam logic [4:0] LEAD_END_FAST = 5'd2;
+    localparam logic [4:0] LEAD_END_SLOW = 5'd11;
+    localparam logic [4:0] TAIL_END_SLOW = 5'd3;
+
     logic       reading;
     logic       fast;
-    logic       lead_in;
+    logic [1:0] phase;
     logic [3:0] slot;
     logic [4:0] tick;
 
     logic       busy_next;
     logic       reading_next;
     logic       fast_next;
-    logic       lead_in_next;
+    logic [1:0] phase_next;
     logic [3:0] slot_next;
     logic [4:0] tick_next;
 
-    logic       lead_in_end;
+    logic       lead_end;
+    logic       tail_end;
     logic       slot_end;
-    logic       long_lead_in;
 
-    assign lead_in_end = fast ? 1'b1 : (tick[2:0] == 3'd7);
-    assign slot_end    = fast ? (tick[2:0] == 3'd7) : (tick == 5'd31);
-
-    // A slow read after a fast write starts its lead-in at tick 0, not 4,
-    // and so waits two positions, because the write ends with one fast tick
-    // of reset and a slow read needs two slow positions before a join.
-    assign long_lead_in = !speed && fast && !reading;
+    assign lead_end = tick == (fast ? LEAD_END_FAST : LEAD_END_SLOW);
+    assign tail_end = fast ? 1'b1 : (tick == TAIL_END_SLOW);
+    assign slot_end = fast ? (tick[2:0] == 3'd7) : (tick == 5'd31);
 
     // Write wins when both requests are high in idle. Requests are levels,
     // and one sampled while busy is dropped, so a held request starts its
@@ -59,33 +67,39 @@ module spuram_sequencer (
         busy_next    = busy;
         reading_next = reading;
         fast_next    = fast;
-        lead_in_next = lead_in;
+        phase_next   = phase;
         slot_next    = slot;
-        tick_next    = tick;
+        tick_next    = tick + 5'd1;
 
         if (!busy) begin
+            tick_next = 5'd0;
             if (write || read) begin
                 busy_next    = 1'b1;
                 reading_next = !write;
                 fast_next    = speed;
-                lead_in_next = !write;
+                phase_next   = write ? SLOTS : LEAD;
                 slot_next    = 4'd0;
-                tick_next    = (write || speed || long_lead_in) ? 5'd0 : 5'd4;
-            end
-        end else if (lead_in) begin
-            tick_next = tick + 5'd1;
-            if (lead_in_end) begin
-                lead_in_next = 1'b0;
-                tick_next = 5'd0;
-            end
-        end else if (slot_end) begin
-            tick_next = 5'd0;
-            slot_next = slot + 4'd1;
-            if (slot == 4'd15) begin
-                busy_next = 1'b0;
             end
         end else begin
-            tick_next = tick + 5'd1;
+            case (phase)
+                LEAD: if (lead_end) begin
+                    phase_next = SLOTS;
+                    tick_next  = 5'd0;
+                end
+                TAIL: if (tail_end) begin
+                    busy_next  = 1'b0;
+                    phase_next = SLOTS;
+                    tick_next  = 5'd0;
+                end
+                default: if (slot_end) begin
+                    tick_next = 5'd0;
+                    slot_next = slot + 4'd1;
+                    if (slot == 4'd15) begin
+                        busy_next  = reading;
+                        phase_next = reading ? TAIL : SLOTS;
+                    end
+                end
+            endcase
         end
     end
 
@@ -123,12 +137,18 @@ module spuram_sequencer (
             fb_next = (position_next != WRITE_RELEASE);
         end else if (busy_next) begin
             sin_next = 1'b0;
-            if (!lead_in_next && position_next < READ_RELEASE) begin
-                sel_next  = cell_next;
-                sout_next = 1'b1;
-                fb_next   = 1'b0;
-            end
-            valid_next = !lead_in_next && (position_next == READ_VALID);
+            case (phase_next)
+                LEAD:    sout_next = (position_next != 3'd0);
+                TAIL:    sout_next = 1'b0;
+                default: begin
+                    sout_next = 1'b1;
+                    if (position_next < READ_RELEASE) begin
+                        sel_next = cell_next;
+                        fb_next  = 1'b0;
+                    end
+                    valid_next = (position_next == READ_VALID);
+                end
+            endcase
         end
     end
 
@@ -142,7 +162,7 @@ module spuram_sequencer (
             busy    <= 1'b0;
             reading <= 1'b0;
             fast    <= 1'b0;
-            lead_in <= 1'b0;
+            phase   <= SLOTS;
             slot    <= 4'd0;
             tick    <= 5'd0;
             fb      <= 1'b1;
@@ -154,7 +174,7 @@ module spuram_sequencer (
             busy    <= busy_next;
             reading <= reading_next;
             fast    <= fast_next;
-            lead_in <= lead_in_next;
+            phase   <= phase_next;
             slot    <= slot_next;
             tick    <= tick_next;
             fb      <= fb_next;
