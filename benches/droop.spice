@@ -16,10 +16,10 @@
 .param e0        = 1.5u
 .param cut1      = {e0 + 17*tick}
 .param r1        = {e0 + 20*tick}
-.param cut2      = {r1 + 13*tick}
+.param cut2      = {r1 + 12*tick}
 .param r2        = {r1 + 20u}
-.param cut3      = {r2 + 21*tick}
-.param tstop     = {r2 + 22*tick}
+.param cut3      = {r2 + 20*tick}
+.param tstop     = {r2 + 21*tick}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and input
@@ -38,9 +38,9 @@ Vsrcn  srcn    0  PWL(0 0.25 {cut2 + tick} 0.25 {cut2 + tick + 1n} 0.65)
 Vclken clken   0  PWL(0 0 {e0 - 3n} 0 {e0 - 2.95n} {vdd}
 +                     {e0 + 15*tick + 9n} {vdd} {e0 + 15*tick + 9.05n} 0
 +                     {r1 - 3n} 0 {r1 - 2.95n} {vdd}
-+                     {r1 + 11*tick + 9n} {vdd} {r1 + 11*tick + 9.05n} 0
++                     {r1 + 10*tick + 9n} {vdd} {r1 + 10*tick + 9.05n} 0
 +                     {r2 - 3n} 0 {r2 - 2.95n} {vdd}
-+                     {r2 + 19*tick + 9n} {vdd} {r2 + 19*tick + 9.05n} 0)
++                     {r2 + 18*tick + 9n} {vdd} {r2 + 18*tick + 9.05n} 0)
 Vrst   rst_n   0  PWL(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd}
 +                     {cut1} {vdd} {cut1 + 50p} 0 {cut1 + tick} 0 {cut1 + tick + 50p} {vdd}
 +                     {cut2} {vdd} {cut2 + 50p} 0 {cut2 + tick} 0 {cut2 + tick + 50p} {vdd}

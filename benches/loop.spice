@@ -2,9 +2,10 @@
 * loop.spice   store opened for its differential and common-mode loops
 * ----------------------------------------------------------------------------
 * The deck that includes this sets the switch lines fb, sin, sout and sel0,
-* and cfg to 0 for the write and 1 for the read configuration. It runs one AC analysis with both
-* injections, which stay apart in the symmetric schematic: the differential
-* one at the OTA inputs and the common one at cmc.
+* and cfg to 0 for the write, 1 for the read and 2 for the reset
+* configuration. It runs one AC analysis with both injections, which stay
+* apart in the symmetric schematic: the differential one at the OTA inputs
+* and the common one at cmc.
 .include $ROOT/spice/spuram_core.spice
 
 * ----------------------------------------------------------------------------
@@ -38,9 +39,16 @@ XCLn   voutn  0      cap_cmim w=18.2u l=18.2u
 * the outputs, through the input pair and its tail. The loop gain comes from
 * Middlebrook's double injection there, a voltage in series and a current
 * into the load side, each run once with a differential and a common part
-* that stay apart in the symmetric schematic. Rhold keeps the summing nodes
-* defined in the read configuration, where the cell's charge sets them on
-* silicon; at 1 Tohm it is absent above DC.
+* that stay apart in the symmetric schematic.
+* Read operating point: a read starts from the reset, in which fb holds each
+* summing node at its output's level, and the cell then keeps that level by
+* charge. The operating point comes from ngspice's transient start, where the
+* 1 Tohm holds act far too slowly and the summing nodes would keep whatever
+* charge the start-up left, 40 to 70 mV low. Bcmp and Bcmn therefore pull
+* the summing nodes' common mode to the outputs' for the first 1.5 us of that
+* start, as a reset does, and are cut by the 1 V/us ramp before the
+* operating point is taken. They carry no differential current, and nothing
+* in the AC analyses.
 xbias  vdd 0 ibias speed trim0 trim1 trim2 nbias pbias spuram_bias
 xota   vdd 0 sumn sump ap an cmc nbias pbias spuram_ota
 xcmfb  vdd 0 voutp voutn vcm cmc nbias pbias spuram_cmfb
@@ -56,23 +64,38 @@ Izn    0      voutn  dc 0 ac 0
 Rholdp voutp  sump   1t
 Rholdn voutn  sumn   1t
 
+Iramp  0      ramp   1u
+Cramp  ramp   0      1p
+Rramp  ramp   0      1t
+Bcmp   0      sump   I = 1e-5 * ((v(voutp) + v(voutn)) - (v(sump) + v(sumn))) / 2 * (v(ramp) < 1.5 ? 1 : 0)
+Bcmn   0      sumn   I = 1e-5 * ((v(voutp) + v(voutn)) - (v(sump) + v(sumn))) / 2 * (v(ramp) < 1.5 ? 1 : 0)
+
 .control
 set num_threads=1
 optran 0 0 0 2n 2u 0
 set wr_singlescale
 set wr_vecnames
-let read_config = @vcfg[dc]
+let config = @vcfg[dc]
 
 * ----------------------------------------------------------------------------
 * Summing-node common mode
 * ----------------------------------------------------------------------------
-* The input pair and its cascodes need their headroom at this level.
+* The input pair and its cascodes need their headroom at this level, and
+* sum_drop shows how far the summing nodes sit below their outputs.
 op
 let sum_cm = (v(sump) + v(sumn)) / 2
-if read_config > 0.5
-  echo "sum_cm_read_v $&sum_cm" > loop_read_values.txt
+let sum_drop = (v(voutp) + v(voutn) - v(sump) - v(sumn)) / 2
+if config > 1.5
+  echo "sum_cm_reset_v $&sum_cm" > loop_reset_values.txt
+  echo "sum_drop_reset_v $&sum_drop" >> loop_reset_values.txt
 else
-  echo "sum_cm_write_v $&sum_cm" > loop_write_values.txt
+  if config > 0.5
+    echo "sum_cm_read_v $&sum_cm" > loop_read_values.txt
+    echo "sum_drop_read_v $&sum_drop" >> loop_read_values.txt
+  else
+    echo "sum_cm_write_v $&sum_cm" > loop_write_values.txt
+    echo "sum_drop_write_v $&sum_drop" >> loop_write_values.txt
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -85,10 +108,14 @@ let dm_re = real(ratio_dm)
 let dm_im = imag(ratio_dm)
 let cm_re = real(ratio_cm)
 let cm_im = imag(ratio_cm)
-if read_config > 0.5
-  wrdata loop_read_v.txt dm_re dm_im cm_re cm_im
+if config > 1.5
+  wrdata loop_reset_v.txt dm_re dm_im cm_re cm_im
 else
-  wrdata loop_write_v.txt dm_re dm_im cm_re cm_im
+  if config > 0.5
+    wrdata loop_read_v.txt dm_re dm_im cm_re cm_im
+  else
+    wrdata loop_write_v.txt dm_re dm_im cm_re cm_im
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -107,9 +134,13 @@ let dm_re = real(ratio_dm)
 let dm_im = imag(ratio_dm)
 let cm_re = real(ratio_cm)
 let cm_im = imag(ratio_cm)
-if read_config > 0.5
-  wrdata loop_read_i.txt dm_re dm_im cm_re cm_im
+if config > 1.5
+  wrdata loop_reset_i.txt dm_re dm_im cm_re cm_im
 else
-  wrdata loop_write_i.txt dm_re dm_im cm_re cm_im
+  if config > 0.5
+    wrdata loop_read_i.txt dm_re dm_im cm_re cm_im
+  else
+    wrdata loop_write_i.txt dm_re dm_im cm_re cm_im
+  end
 end
 .endc

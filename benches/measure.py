@@ -304,10 +304,15 @@ def middlebrook(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+# A read starts with its summing nodes at the reset level, so the read
+# configuration's operating point is trusted within this of it.
+READ_DROP_V = 0.005
+
+
 def bench_loop(folder, vdd):
     figures = {}
     worst = {}
-    for phase in ("write", "read"):
+    for phase in ("write", "read", "reset"):
         values = read_values(os.path.join(folder, f"loop_{phase}_values.txt"))
         name = f"sum_cm_{phase}_v"
         if name not in values:
@@ -315,6 +320,12 @@ def bench_loop(folder, vdd):
         if not 0 < values[name] < vdd:
             raise MeasureError(f"{name} outside the supply")
         figures[name] = values[name]
+        drop = f"sum_drop_{phase}_v"
+        if drop not in values:
+            raise MeasureError(f"{drop} missing")
+        figures[drop] = values[drop]
+        if phase == "read" and abs(values[drop]) > READ_DROP_V:
+            raise MeasureError(f"read summing nodes {1e3 * values[drop]:.1f} mV off the reset level")
         voltage = read_table(os.path.join(folder, f"loop_{phase}_v.txt"))
         current = read_table(os.path.join(folder, f"loop_{phase}_i.txt"))
         frequency = voltage["frequency"]

@@ -8,8 +8,9 @@
 * It provides vdd, ibias, vcmsrc, srcp, srcn and speed, and runs .tran to
 * tstop, with uic and e0 of 1.5 us where the supply is up from the start.
 * e0 is a whole number of ticks. Every burst is cut after its last cell by
-* stopping the clock and pulsing reset, and the read bursts repeat every
-* rperiod with the clock stopped between them.
+* stopping the clock and pulsing reset, so a read burst never reaches its
+* tail, and the read bursts repeat every rperiod with the clock stopped
+* between them.
 .include $ROOT/benches/store.spice
 .include $ROOT/benches/sequencer.spice
 
@@ -18,7 +19,7 @@
 * ----------------------------------------------------------------------------
 .param tick    = 12.5n
 .param wticks  = {8*m*cells}
-.param rticks  = {4*m + 8*m*cells}
+.param rticks  = {3*m + 8*m*cells}
 .param cut     = {e0 + (wticks + 1)*tick}
 .param r0      = {e0 + (wticks + 4)*tick}
 .param rperiod = {(rticks + 4)*tick}

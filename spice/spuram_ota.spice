@@ -31,8 +31,8 @@ XMP1  xp     vcasp  dp    tail sg13_lv_pmos w=32u   l=0.5u ng=4      ; the pair'
 XMP2  xn     vcasp  dn    tail sg13_lv_pmos w=32u   l=0.5u ng=4      ; the pair's size, gm/ID 14, 0.25 V left on the pair
 XM5   xn     vcasn  ln    vss  sg13_lv_nmos w=32u   l=1u   ng=4      ; cascode, 1 uA/um, Vdsat 0.14 to 0.16 V at ff_hot
 XM6   xp     vcasn  lp    vss  sg13_lv_nmos w=32u   l=1u   ng=4      ; cascode, 1 uA/um, Vdsat 0.14 to 0.16 V at ff_hot
-XM3   ln     cmc    vss   vss  sg13_lv_nmos w=19.2u l=1u   ng=6      ; 1.6x the CMFB diode, tail/2 plus bleed
-XM4   lp     cmc    vss   vss  sg13_lv_nmos w=19.2u l=1u   ng=6      ; 1.6x the CMFB diode, tail/2 plus bleed
+XM3   ln     cmc    vss   vss  sg13_lv_nmos w=19.2u l=1u   ng=6      ; 0.75 of the CMFB diode, tail/2 plus bleed
+XM4   lp     cmc    vss   vss  sg13_lv_nmos w=19.2u l=1u   ng=6      ; 0.75 of the CMFB diode, tail/2 plus bleed
 
 * Bleed currents lift the first-stage outputs once the CMFB has cut the loads,
 * which frees a stage stuck with both outputs at vdd.

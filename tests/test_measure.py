@@ -264,32 +264,52 @@ def test_power_counts_only_the_busy_interval():
         measure.average_power_mw(table, VDD)
 
 
-def write_loop_files(folder, gain, sum_cm):
+def write_loop_files(folder, gain, sum_cm, second_pole=None):
     """Injection tables of a two-pole loop split at ratio 2, and the value
-    file, for the write and the read configuration alike."""
-    frequency, _, _, loop = two_pole_loop(gain, 1e5, 1e8)
+    file, for the write, read and reset configurations. second_pole gives a
+    configuration its own second pole, 100 MHz where it is not given."""
     ratio = 2.0
-    voltage = loop * (1 + ratio) + ratio
-    current = loop * (1 + 1 / ratio) + 1 / ratio
-    for phase in ("write", "read"):
+    for phase in ("write", "read", "reset"):
+        pole2 = (second_pole or {}).get(phase, 1e8)
+        frequency, _, _, loop = two_pole_loop(gain, 1e5, pole2)
+        voltage = loop * (1 + ratio) + ratio
+        current = loop * (1 + 1 / ratio) + 1 / ratio
         for kind, ratio_data in (("v", voltage), ("i", current)):
             write_table(folder / f"loop_{phase}_{kind}.txt", {
                 "frequency": frequency,
                 "dm_re": ratio_data.real, "dm_im": ratio_data.imag,
                 "cm_re": ratio_data.real, "cm_im": ratio_data.imag})
-        (folder / f"loop_{phase}_values.txt").write_text(f"sum_cm_{phase}_v {sum_cm[phase]}\n")
+        (folder / f"loop_{phase}_values.txt").write_text(
+            f"sum_cm_{phase}_v {sum_cm[phase]}\nsum_drop_{phase}_v 0.0002\n")
+
+
+SUM_CM = {"write": 0.45, "read": 0.43, "reset": 0.44}
 
 
 def test_loop_bench_known_answer(tmp_path):
-    write_loop_files(tmp_path, 2000.0, {"write": 0.45, "read": 0.43})
+    write_loop_files(tmp_path, 2000.0, SUM_CM)
     figures = measure.bench_loop(str(tmp_path), VDD)
     assert figures["dm_read_dc_gain_db"] == pytest.approx(66.02, abs=0.05)
+    assert figures["dm_reset_dc_gain_db"] == pytest.approx(66.02, abs=0.05)
     assert figures["sum_cm_write_v"] == pytest.approx(0.45)
     assert figures["sum_cm_read_v"] == pytest.approx(0.43)
+    assert figures["sum_cm_reset_v"] == pytest.approx(0.44)
+
+
+@pytest.mark.parametrize("phase", ["write", "read", "reset"])
+def test_loop_bench_takes_the_worst_configuration(tmp_path, phase):
+    # a second pole at 30 MHz in one configuration only lowers its margin,
+    # and the worst must follow it whichever configuration it is
+    write_loop_files(tmp_path, 2000.0, SUM_CM, {phase: 3e7})
+    figures = measure.bench_loop(str(tmp_path), VDD)
+    others = [figures[f"dm_{other}_pm_deg"] for other in ("write", "read", "reset") if other != phase]
+    assert figures[f"dm_{phase}_pm_deg"] < min(others) - 10
+    assert figures["dm_pm_deg"] == pytest.approx(figures[f"dm_{phase}_pm_deg"])
+    assert figures["cm_pm_deg"] == pytest.approx(figures[f"cm_{phase}_pm_deg"])
 
 
 def test_loop_bench_needs_its_values(tmp_path):
-    write_loop_files(tmp_path, 2000.0, {"write": 0.45, "read": 0.43})
+    write_loop_files(tmp_path, 2000.0, SUM_CM)
     (tmp_path / "loop_read_values.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(str(tmp_path), VDD)
@@ -297,6 +317,26 @@ def test_loop_bench_needs_its_values(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(str(tmp_path), VDD)
     (tmp_path / "loop_read_values.txt").write_text("sum_cm_write_v 0.45\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+
+
+def test_loop_bench_rejects_a_read_away_from_the_reset_level(tmp_path):
+    write_loop_files(tmp_path, 2000.0, SUM_CM)
+    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v 0.40\nsum_drop_read_v 0.048\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v 0.40\nsum_drop_read_v -0.048\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v 0.40\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path), VDD)
+
+
+def test_loop_bench_needs_the_reset_configuration(tmp_path):
+    write_loop_files(tmp_path, 2000.0, SUM_CM)
+    (tmp_path / "loop_reset_v.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(str(tmp_path), VDD)
 

@@ -24,10 +24,12 @@ Three more changes were needed:
    0.39 V in fast mode.
 2. The NMOS cascodes are 32/1 um at 1 uA/um and the loads 19.2/1 um in
    3.2 um fingers, both with a lower Vdsat. The CMFB's diode and its
-   dump device are scaled with them, so the loads stay at 1.6 times the
-   CMFB diode. Its cascode copy is 18.4/1 um, 0.58 of the OTA cascode,
-   which centres the output common mode between ss_cold and ff_hot as in
-   note 14.
+   dump device were scaled with them, and its cascode copy was sized to
+   centre the output common mode between ss_cold and ff_hot as in note
+   14. When the CMFB's tail later moved to pbias and its pair and diodes
+   were doubled (note 19), the loads became 0.75 of the CMFB diode
+   (19.2 against 25.6 um) and the CMFB cascode 40/1 um, 1.25 of the OTA
+   cascode.
 3. Both copies of the NMOS cascode bias (OTA and CMFB) use a 2.4/1 um
    diode and a 0.6/2 um foot, which puts the loads at 0.13 to 0.22 V.
 
