@@ -18,18 +18,24 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Tick table
     // ------------------------------------------------------------------------
-    // Bit n of each pattern is slot position n, read from the left. Slow mode
-    // holds each position for four ticks.
-    localparam bit [0:7] WRITE_SELECT = 8'b1111_1100;
-    localparam bit [0:7] WRITE_FB     = 8'b1111_1101;
-    localparam bit [0:7] READ_JOINED  = 8'b1111_1000;
-    localparam bit [0:7] READ_FB      = 8'b0000_0111;
-    localparam bit [0:7] READ_VALID   = 8'b0000_1000;
-    localparam integer   WRITE_TAKEN  = 6;
+    // Bit n of each pattern is position n, read from the left. Slow mode
+    // holds each position for four ticks. A read keeps sin open and sout
+    // closed through its slots, between a lead-in and a tail in which fb
+    // stays closed and no cell is selected.
+    localparam bit [0:7] WRITE_SELECT   = 8'b1111_1100;
+    localparam bit [0:7] WRITE_FB       = 8'b1111_1101;
+    localparam bit [0:7] READ_SELECT    = 8'b1111_1000;
+    localparam bit [0:7] READ_FB        = 8'b0000_0111;
+    localparam bit [0:7] READ_VALID     = 8'b0000_1000;
+    localparam bit [0:2] LEAD_SOUT      = 3'b011;
+    localparam integer   LEAD_POSITIONS = 3;
+    localparam integer   TAIL_POSITIONS = 1;
+    localparam integer   WRITE_TAKEN    = 6;
 
-    // least runs before a join and before valid, in positions
-    localparam integer RESET_POSITIONS  = 2;
-    localparam integer SETTLE_POSITIONS = 4;
+    // least runs, in positions
+    localparam integer PRECHARGE_POSITIONS = 2;
+    localparam integer SETTLE_POSITIONS    = 4;
+    localparam integer SWITCH_GAP          = 1;
 
     // ------------------------------------------------------------------------
     // Pins
@@ -135,14 +141,10 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Expected burst
     // ------------------------------------------------------------------------
-    // count is the tick of the burst, lead-in included. A slow read that
-    // follows a fast write with no reset between has two positions of
-    // lead-in, other reads one.
+    // count is the tick of the burst, lead-in included.
     logic   expect_busy  = 1'b0;
     logic   expect_read  = 1'b0;
     logic   expect_fast  = 1'b1;
-    logic   expect_long  = 1'b0;
-    logic   fast_write   = 1'b0;
     integer expect_count = 0;
 
     real written [0:15];
@@ -153,11 +155,27 @@ module sequencer_tb;
     endfunction
 
     function automatic integer lead_ticks();
-        return expect_read ? (expect_long ? 2 : 1) * scale() : 0;
+        return expect_read ? LEAD_POSITIONS * scale() : 0;
+    endfunction
+
+    function automatic integer burst_ticks();
+        return lead_ticks() + 128 * scale() + (expect_read ? TAIL_POSITIONS * scale() : 0);
     endfunction
 
     function automatic bit in_lead();
         return expect_busy && expect_count < lead_ticks();
+    endfunction
+
+    function automatic bit in_tail();
+        return expect_busy && expect_count >= lead_ticks() + 128 * scale();
+    endfunction
+
+    function automatic bit in_slots();
+        return expect_busy && !in_lead() && !in_tail();
+    endfunction
+
+    function automatic integer lead_position();
+        return expect_count / scale();
     endfunction
 
     function automatic integer slot();
@@ -174,7 +192,9 @@ module sequencer_tb;
         if (!expect_busy)
             return "idle";
         if (in_lead())
-            return $sformatf("read lead-in (%s)", mode);
+            return $sformatf("read lead-in position %0d (%s)", lead_position(), mode);
+        if (in_tail())
+            return $sformatf("read tail (%s)", mode);
         if (expect_read)
             return $sformatf("read slot %0d position %0d (%s)", slot(), position(), mode);
         return $sformatf("write slot %0d position %0d (%s)", slot(), position(), mode);
@@ -189,17 +209,14 @@ module sequencer_tb;
             if (expect_busy && !expect_read && position() < WRITE_TAKEN)
                 known[slot()] = 1'b0;
             expect_busy <= 1'b0;
-            fast_write  <= 1'b0;
         end else if (!expect_busy) begin
             if (write || read) begin
                 expect_busy  <= 1'b1;
                 expect_read  <= !write;
                 expect_fast  <= speed;
-                expect_long  <= !write && !speed && fast_write;
-                fast_write   <= write && speed;
                 expect_count <= 0;
             end
-        end else if (expect_count == lead_ticks() + 128 * scale() - 1) begin
+        end else if (expect_count == burst_ticks() - 1) begin
             expect_busy <= 1'b0;
         end else begin
             next = expect_count + 1;
@@ -229,20 +246,23 @@ module sequencer_tb;
         want_valid = 1'b0;
         want_sel   = 16'd0;
 
-        if (expect_busy && !in_lead()) begin
-            p    = position();
+        if (in_slots()) begin
+            p        = position();
             selected = 16'd1 << slot();
             if (expect_read) begin
                 want_sin   = 1'b0;
-                want_sout  = READ_JOINED[p];
-                want_sel   = READ_JOINED[p] ? selected : 16'd0;
+                want_sout  = 1'b1;
+                want_sel   = READ_SELECT[p] ? selected : 16'd0;
                 want_fb    = READ_FB[p];
                 want_valid = READ_VALID[p];
             end else begin
                 want_sel = WRITE_SELECT[p] ? selected : 16'd0;
                 want_fb  = WRITE_FB[p];
             end
-        end else if (expect_busy) begin
+        end else if (in_lead()) begin
+            want_sin  = 1'b0;
+            want_sout = LEAD_SOUT[lead_position()];
+        end else if (in_tail()) begin
             want_sin = 1'b0;
         end
 
@@ -258,16 +278,21 @@ module sequencer_tb;
     // ------------------------------------------------------------------------
     // Invariants in every settled state
     // ------------------------------------------------------------------------
-    // Reset and settling runs are timed, not counted in ticks, so a clock
-    // stopped with fb closed counts as reset. Their least lengths are given
-    // in positions and take four ticks each in slow mode.
-    realtime     last_edge     = -1.0;
-    realtime     reset_since   = 0.0;
-    realtime     joined_since  = 0.0;
-    bit          was_reset     = 1'b0;
-    bit          was_joined    = 1'b0;
-    bit          was_valid     = 1'b0;
-    logic [15:0] joined_cell   = 16'd0;
+    // Precharge, settling and the gaps between the input and output switches
+    // are timed rather than counted in ticks, so a stopped clock cannot hide
+    // a short run. Their least lengths are given in positions and take four
+    // ticks each in slow mode.
+    realtime     last_edge         = -1.0;
+    realtime     precharged_since  = 0.0;
+    realtime     joined_since      = 0.0;
+    realtime     sin_open_since    = 0.0;
+    realtime     sout_open_since   = 0.0;
+    bit          was_precharging   = 1'b0;
+    bit          was_joined        = 1'b0;
+    bit          was_valid         = 1'b0;
+    logic        was_sin           = 1'b1;
+    logic        was_sout          = 1'b0;
+    logic [15:0] joined_cell       = 16'd0;
 
     always @(posedge clk) last_edge = $realtime;
     always @(negedge rst_n) last_edge = $realtime;
@@ -285,7 +310,7 @@ module sequencer_tb;
     endfunction
 
     always @(fb or sin or sout or sel or busy or valid) begin : settled
-        bit      in_reset;
+        bit      precharging;
         bit      joined;
         realtime now;
 
@@ -294,9 +319,9 @@ module sequencer_tb;
 
         // wait for every output of the step
         #0.001;
-        now      = $realtime;
-        in_reset = fb && !sout && sel == 16'd0;
-        joined   = !fb && sout && sel != 16'd0;
+        now         = $realtime;
+        precharging = fb && sout && !sin && sel == 16'd0;
+        joined      = !fb && sout && sel != 16'd0;
 
         if (started) begin
             invariant_checks = invariant_checks + 5;
@@ -307,12 +332,26 @@ module sequencer_tb;
             check(5, busy || (fb && sin && !sout && sel == 16'd0 && !valid),
                   "invariant 5: not idle between bursts");
 
+            // An asserted reset closes sin as it opens sout, and is left out.
+            if (sout && !was_sout) begin
+                invariant_checks = invariant_checks + 1;
+                check(2, !sin && !was_sin && now - sin_open_since >= positions_ns(SWITCH_GAP),
+                      $sformatf("invariant 2, %s: sout closed %0.1f ns after sin opened, at least %0.1f",
+                                where(), was_sin ? 0.0 : now - sin_open_since, positions_ns(SWITCH_GAP)));
+            end
+            if (sin && !was_sin && rst_n) begin
+                invariant_checks = invariant_checks + 1;
+                check(2, !sout && !was_sout && now - sout_open_since >= positions_ns(SWITCH_GAP),
+                      $sformatf("invariant 2, %s: sin closed %0.1f ns after sout opened, at least %0.1f",
+                                where(), was_sout ? 0.0 : now - sout_open_since, positions_ns(SWITCH_GAP)));
+            end
+
             if (joined && !(was_joined && sel == joined_cell)) begin
                 invariant_checks = invariant_checks + 1;
-                check(4, was_reset && now - reset_since >= positions_ns(RESET_POSITIONS),
-                      $sformatf("invariant 4, %s: %0.1f ns of reset before the join, at least %0.1f",
-                                where(), was_reset ? now - reset_since : 0.0,
-                                positions_ns(RESET_POSITIONS)));
+                check(4, was_precharging && now - precharged_since >= positions_ns(PRECHARGE_POSITIONS),
+                      $sformatf("invariant 4, %s: %0.1f ns of reset with sout closed before the join, at least %0.1f",
+                                where(), was_precharging ? now - precharged_since : 0.0,
+                                positions_ns(PRECHARGE_POSITIONS)));
             end
 
             if (valid && !was_valid) begin
@@ -326,14 +365,20 @@ module sequencer_tb;
         end
 
         // runs
-        if (in_reset && !was_reset)
-            reset_since = now;
+        if (precharging && !was_precharging)
+            precharged_since = now;
         if (joined && !(was_joined && sel == joined_cell))
             joined_since = now;
-        was_reset   = in_reset;
-        was_joined  = joined;
-        was_valid   = valid;
-        joined_cell = sel;
+        if (!sin && was_sin)
+            sin_open_since = now;
+        if (!sout && was_sout)
+            sout_open_since = now;
+        was_precharging = precharging;
+        was_joined      = joined;
+        was_valid       = valid;
+        was_sin         = sin;
+        was_sout        = sout;
+        joined_cell     = sel;
     end
 
     // ------------------------------------------------------------------------
@@ -375,7 +420,7 @@ module sequencer_tb;
 
         if (!previous_fb && fb) begin
             invariant_checks = invariant_checks + 1;
-            check(3, !sout && sel == 16'd0,
+            check(3, sel == 16'd0,
                   $sformatf("invariant 3, %s: fb closed before the cell was released", where()));
         end
 
@@ -411,7 +456,7 @@ module sequencer_tb;
         real    output_v;
         integer k;
 
-        if (started && rst_n && expect_busy && expect_read && !in_lead() && READ_VALID[position()]) begin
+        if (started && rst_n && expect_read && in_slots() && READ_VALID[position()]) begin
             k        = slot();
             output_v = expect_fast ? fast_voutp - fast_voutn : slow_voutp - slow_voutn;
             if (known[k]) begin
@@ -468,8 +513,18 @@ module sequencer_tb;
     endtask
 
     task automatic wait_for(input bit reading, input integer at_slot, input integer at_position);
-        while (!(expect_busy && expect_read == reading && !in_lead()
+        while (!(in_slots() && expect_read == reading
                  && slot() == at_slot && position() == at_position))
+            @(negedge clk);
+    endtask
+
+    task automatic wait_lead(input integer at_position);
+        while (!(in_lead() && lead_position() == at_position))
+            @(negedge clk);
+    endtask
+
+    task automatic wait_tail();
+        while (!in_tail())
             @(negedge clk);
     endtask
 
@@ -626,6 +681,27 @@ module sequencer_tb;
         reset_for(2);
         ticks(2);
 
+        // reset in a slow read's lead-in with sout closed, then a whole read
+        @(negedge clk);
+        speed = 1'b0;
+        read  = 1'b1;
+        @(negedge clk);
+        read = 1'b0;
+        wait_lead(2);
+        reset_for(1);
+        ticks(2);
+        burst(1'b0, 1'b0);
+
+        // reset in a fast read's tail
+        @(negedge clk);
+        speed = 1'b1;
+        read  = 1'b1;
+        @(negedge clk);
+        read = 1'b0;
+        wait_tail();
+        reset_for(1);
+        ticks(2);
+
         // speed moved within a fast write, then the line read fast
         random_levels();
         @(negedge clk);
@@ -662,6 +738,22 @@ module sequencer_tb;
         wait_for(1'b0, 8, 0);
         speed = 1'b0;
         read  = 1'b1;
+        while (!(expect_busy && expect_read))
+            @(negedge clk);
+        read = 1'b0;
+        wait_idle();
+
+        // reset under a tick in a fast write, with a slow read held through it
+        random_levels();
+        @(negedge clk);
+        speed = 1'b1;
+        write = 1'b1;
+        @(negedge clk);
+        write = 1'b0;
+        wait_for(1'b0, 5, 2);
+        speed = 1'b0;
+        read  = 1'b1;
+        reset_for(1);
         while (!(expect_busy && expect_read))
             @(negedge clk);
         read = 1'b0;

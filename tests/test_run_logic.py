@@ -21,8 +21,8 @@ def case(name):
 def test_figures_of_a_passed_bench():
     figures = run_logic.parse("sequencer", case("sequencer_tb_passed.log"))
     assert figures["failures"] == 0
-    assert figures["checks"] == 45189
-    assert figures["readbacks"] == 431
+    assert figures["checks"] == 61836
+    assert figures["readbacks"] == 646
 
 
 def test_failures_are_counted_not_refused():
