@@ -24,6 +24,12 @@ SAMPLE_RATE_HZ = 10.0e6
 
 INTEGER_PARAMETERS = {"SEED", "TICKS", "BURSTS", "COHERENT"}
 
+# A bit-line step that is the level less a near constant, as after a
+# precharge, cannot be told from the gain. Where the part of the steps that
+# the levels do not explain is under this fraction of the levels' spread,
+# the bit line's share is folded into the gain error.
+SEPARATION = 0.1
+
 
 # ----------------------------------------------------------------------------
 # Model runs
@@ -231,40 +237,50 @@ def read_slots(table, vdd, writes_expected, reads_expected):
 def read_terms(inputs, errors, bitline_starts):
     """Pedestal, read gain error and bit-line share from three or more reads,
     each error taken as p + g v + b (v - bl), with v the value written and bl
-    the bit line's level as the read began."""
-    inputs = np.asarray(inputs, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    steps = inputs - np.asarray(bitline_starts, dtype=float)
-    if inputs.size < 3 or errors.size != inputs.size or steps.size != inputs.size:
-        raise measure.MeasureError("read terms need three reads or more")
-    system = np.column_stack([np.ones_like(inputs), inputs, steps])
-    if np.linalg.matrix_rank(system, tol=1e-3) < 3:
-        raise measure.MeasureError("levels and bit-line steps do not separate the read terms")
-    terms = np.linalg.lstsq(system, errors, rcond=None)[0]
+    the bit line's level as the read began. Where the steps v - bl follow
+    the levels (SEPARATION), b is reported as 0 and its part is in g and p."""
+    try:
+        inputs, errors, starts = (np.asarray(values, dtype=float).ravel()
+                                  for values in (inputs, errors, bitline_starts))
+    except (TypeError, ValueError):
+        raise measure.MeasureError("read terms: a value is not a number") from None
+    if inputs.size < 3 or errors.size != inputs.size or starts.size != inputs.size:
+        raise measure.MeasureError("read terms need three reads or more, each with its "
+                                   "error and bit-line level")
+    if not all(np.all(np.isfinite(values)) for values in (inputs, errors, starts)):
+        raise measure.MeasureError("read terms: a value is not finite")
+
+    levels = np.column_stack([np.ones_like(inputs), inputs])
+    spread = float(np.std(inputs))
+    if spread < 0.05:
+        raise measure.MeasureError("read terms need levels that spread over 50 mV or more")
+    steps = inputs - starts
+    left = steps - levels @ np.linalg.lstsq(levels, steps, rcond=None)[0]
+
+    # folded: the pedestal and gain of the levels alone
+    if float(np.sqrt(np.mean(left ** 2))) < SEPARATION * spread:
+        terms = np.linalg.lstsq(levels, errors, rcond=None)[0]
+        return {"pedestal_v": float(terms[0]), "read_gain_error": float(terms[1]),
+                "bitline_share": 0.0}
+
+    terms = np.linalg.lstsq(np.column_stack([levels, steps]), errors, rcond=None)[0]
     return {"pedestal_v": float(terms[0]), "read_gain_error": float(terms[1]),
             "bitline_share": float(terms[2])}
 
 
 def pedestal_deck(path, vdd):
     """Cells written at 0, +375 and -375 mV and read once each, in that
-    order. The bit line starts at the input as sin opens for cell 0 and at
-    the last read-back for the others, which separates the pedestal, the
-    read gain error and the bit line's share. The +375 mV cell's edge gives
-    the slew rate and bandwidth, and the output in reset before it the
-    offset."""
+    order. Each read finds the bit line precharged through sout to the
+    output's reset level, taken as the output as fb opens, so the bit line's
+    share folds into the read gain error. The +375 mV cell's edge gives the
+    slew rate and bandwidth, and the output in reset before it the offset."""
     table = measure.read_table(path)
     writes, starts, reads = read_slots(table, vdd, 3, 3)
     time = table["time"]
-    vin_all = table["vinp"] - table["vinn"]
     vout = table["voutp"] - table["voutn"]
-    vin = measure.value_at(time, vin_all, writes)
+    vin = measure.value_at(time, table["vinp"] - table["vinn"], writes)
     readback = measure.value_at(time, vout, reads)
-    sin_open = measure.crossings(time, table["sin"], vdd / 2, rising=False)
-    sin_open = sin_open[(sin_open > writes[-1]) & (sin_open < starts[0])]
-    if sin_open.size != 1:
-        raise measure.MeasureError("no opening of sin before the first read")
-    bitline = np.concatenate((measure.value_at(time, vin_all, sin_open), readback[:-1]))
-    figures = read_terms(vin, readback - vin, bitline)
+    figures = read_terms(vin, readback - vin, measure.value_at(time, vout, starts))
     figures.update({
         "offset_v": float(measure.value_at(time, vout, [starts[1]])[0]),
         "bandwidth_hz": bandwidth_hz(time, vout, starts[1], reads[1]),

@@ -27,13 +27,14 @@ module spuram_line_tb #(
     // ------------------------------------------------------------------------
     // Request times follow the transistor line bench, whose write request is
     // sampled at e0 and whose read request is taken one tick after the write
-    // burst ends. Further bursts repeat that pattern.
+    // burst ends. The read burst adds three positions of lead-in and one of
+    // tail to its sixteen slots. Further bursts repeat that pattern.
     localparam real    TICK_NS     = 12.5;
     localparam real    PI          = 3.14159265358979;
     localparam real    VCM_V       = 0.45;
     localparam real    E0_NS       = 1000.0 + TICKS * 500.0;
     localparam integer READ_TICKS  = 128 * TICKS + 1;
-    localparam integer BURST_TICKS = 258 * TICKS + 4;
+    localparam integer BURST_TICKS = 261 * TICKS + 4;
     localparam real    SLOT_NS     = 8 * TICKS * TICK_NS;
     localparam integer SAMPLES     = 16 * BURSTS;
 

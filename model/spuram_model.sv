@@ -42,9 +42,12 @@ module spuram_model #(
     // ------------------------------------------------------------------------
     // The summing node is coupled to the output and to the bit line, which
     // both move during a read. The output's share scales with the value read
-    // (READ_GAIN_ERROR). The bit line starts a read where it was left, at
-    // the input when sin opened or at the output of the last read, so its
-    // share (BITLINE_SHARE) scales with the step from there.
+    // (READ_GAIN_ERROR). The bit line's share (BITLINE_SHARE) scales with its
+    // step from where the read found it: at the output while sout was
+    // closed, at the input while sin was closed, and otherwise where the
+    // last of the two left it. The sequencer precharges the bit line through
+    // sout before every join, so the step is the value less the reset level
+    // and the share acts as part of the read gain.
     //
     // held is the differential voltage across a pair, written as the input
     // less the OTA offset, so a read that adds the offset back returns the
@@ -138,7 +141,7 @@ module spuram_model #(
         // bit line left by the input or by the output
         if (sin_before && !sin)
             bitline = vinp - vinn;
-        if (sout_before && !sout && joined != 16'd0)
+        if (sout_before && !sout)
             bitline = differential;
 
         // cells released from a read
@@ -164,7 +167,7 @@ module spuram_model #(
             end
         end
         if (joined == 16'd0 && joined_now != 16'd0)
-            bitline_start = (sin ? vinp - vinn : bitline);
+            bitline_start = sin ? vinp - vinn : (sout_before ? differential : bitline);
         if (count > 0)
             target = (sum / count + OFFSET_V) * READ_GAIN * (1.0 + READ_GAIN_ERROR)
                    + BITLINE_SHARE * (sum / count + OFFSET_V - bitline_start);

@@ -90,13 +90,13 @@ def test_bit_line_share_of_its_step(tmp_path):
     assert values["read"] == pytest.approx([INPUT_V * (1 - 0.02)] * 2, abs=1e-7)
 
 
-def test_bit_line_starts_at_the_last_read(tmp_path):
-    # consecutive line samples: each read after the first starts its bit
-    # line at the read-back before it
-    parameters = {"LOOP_GAIN": 1e12, "BITLINE_SHARE": -0.01}
+def test_precharged_bit_line_starts_at_the_reset_level(tmp_path):
+    # the sequencer precharges the bit line to the output's reset level, the
+    # offset, before every join, so the share is a gain plus a constant
+    parameters = {"LOOP_GAIN": 1e12, "BITLINE_SHARE": -0.01, "OFFSET_V": 0.02}
     written, readback = model.run_model(str(tmp_path), "share", parameters, 16)
-    previous = readback[:-1]
-    assert readback[1:] == pytest.approx(written[1:] - 0.01 * (written[1:] - previous), abs=1e-6)
+    assert np.ptp(written) > 0.7
+    assert readback == pytest.approx(written - 0.01 * (written - 0.02), abs=1e-6)
 
 
 def test_settling_is_one_pole(tmp_path):
@@ -297,18 +297,53 @@ def test_read_terms_of_known_reads():
     assert again["bitline_share"] == pytest.approx(-0.003, abs=1e-9)
 
 
-def test_read_terms_that_do_not_separate_fail():
+def test_precharged_reads_fold_the_share_into_the_gain():
+    # every bit line at the reset level c: p + g v + b (v - c) is
+    # (p - b c) + (g + b) v
     inputs = np.array([0.0, 0.375, -0.375])
+    reset = np.full(3, -0.1e-3)
+    errors = 0.2e-3 - 0.002 * inputs - 0.003 * (inputs - reset)
+    terms = model.read_terms(inputs, errors, reset)
+    assert terms["bitline_share"] == 0.0
+    assert terms["read_gain_error"] == pytest.approx(-0.005, abs=1e-9)
+    assert terms["pedestal_v"] == pytest.approx(0.2e-3 - 0.003 * 0.1e-3, abs=1e-10)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_collinear_reads_do_not_split_at_random(seed):
+    # reset levels and errors that scatter by microvolts leave the split
+    # where the fold puts it, in either order of the reads
+    rng = np.random.default_rng(seed)
+    inputs = np.array([0.0, 0.375, -0.375, 0.2])
+    reset = -0.1e-3 + rng.normal(0.0, 20e-6, inputs.size)
+    errors = 0.2e-3 - 0.002 * inputs - 0.003 * (inputs - reset) + rng.normal(0.0, 2e-6, inputs.size)
+    for order in (np.arange(inputs.size), np.arange(inputs.size)[::-1]):
+        terms = model.read_terms(inputs[order], errors[order], reset[order])
+        assert terms["bitline_share"] == 0.0
+        assert terms["read_gain_error"] == pytest.approx(-0.005, abs=2e-5)
+        assert terms["pedestal_v"] == pytest.approx(0.2e-3, abs=5e-6)
+
+
+def test_garbled_read_terms_fail():
+    inputs = np.array([0.0, 0.375, -0.375])
+    reset = np.zeros(3)
     with pytest.raises(measure.MeasureError):
-        model.read_terms(inputs, np.zeros(3), np.zeros(3))
+        model.read_terms(inputs[:2], np.zeros(2), reset[:2])
     with pytest.raises(measure.MeasureError):
-        model.read_terms(inputs[:2], np.zeros(2), np.ones(2))
+        model.read_terms(inputs, np.zeros(2), reset)
+    with pytest.raises(measure.MeasureError):
+        model.read_terms(inputs, np.array([0.0, float("nan"), 0.0]), reset)
+    with pytest.raises(measure.MeasureError):
+        model.read_terms(inputs, np.array(["0", "x", "0"]), reset)
+    with pytest.raises(measure.MeasureError):
+        model.read_terms(np.full(3, 0.375), np.zeros(3), reset)
 
 
 def synthetic_cells(pedestal=0.2e-3, gain=-0.002, share=-0.003, offset=-0.1e-3,
                     tau=4e-9, tick=12.5e-9, grid=0.05e-9):
-    """Three cells written at 0, +375 and -375 mV and read once each,
-    settling as one pole from the offset."""
+    """Three cells written at 0, +375 and -375 mV and read once each after
+    a lead-in of three ticks, settling as one pole from the offset, which is
+    also the precharged bit line's level."""
     levels = np.array([0.0, 0.375, -0.375])
     write_open = np.array([(8 * cell + 6) * tick + 100e-9 for cell in range(3)])
     burst = write_open[-1] + 6 * tick
@@ -322,12 +357,8 @@ def synthetic_cells(pedestal=0.2e-3, gain=-0.002, share=-0.003, offset=-0.1e-3,
     sin = np.full_like(time, VDD)
     valid = np.zeros_like(time)
     vout = np.full_like(time, offset)
-    first = np.zeros(3)
-    bitline = levels[-1]
-    for cell in range(3):
-        first[cell] = levels[cell] + pedestal + gain * levels[cell] + share * (levels[cell] - bitline)
-        bitline = first[cell]
-    sin[(time >= burst - tick) & (time < burst + 25 * tick)] = 0.0
+    first = levels + pedestal + gain * levels + share * (levels - offset)
+    sin[(time >= burst - 3 * tick) & (time < burst + 25 * tick)] = 0.0
     for cell in range(3):
         start = burst + 8 * cell * tick
         inside = (time >= start) & (time < start + 5 * tick)
@@ -353,9 +384,9 @@ def test_pedestal_deck_recovers_known_terms(tmp_path):
     path = os.path.join(str(tmp_path), "cells.txt")
     write_table(path, synthetic_cells())
     figures = model.pedestal_deck(path, VDD)
-    assert figures["pedestal_v"] == pytest.approx(0.2e-3, abs=1e-7)
-    assert figures["read_gain_error"] == pytest.approx(-0.002, abs=1e-6)
-    assert figures["bitline_share"] == pytest.approx(-0.003, abs=1e-6)
+    assert figures["pedestal_v"] == pytest.approx(0.2e-3 - 0.003 * 0.1e-3, abs=2e-8)
+    assert figures["read_gain_error"] == pytest.approx(-0.005, abs=1e-6)
+    assert figures["bitline_share"] == 0.0
     assert figures["offset_v"] == pytest.approx(-0.1e-3, abs=1e-6)
     assert figures["bandwidth_hz"] == pytest.approx(1 / (2 * math.pi * 4e-9), rel=0.02)
 
