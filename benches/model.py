@@ -215,9 +215,10 @@ def droop_v_per_s(written, change, extra_hold):
 # Deck results
 # ----------------------------------------------------------------------------
 
-def read_slots(table, vdd, writes_expected, reads_expected):
+def read_slots(table, vdd, writes_expected, reads_expected, joins_expected=None):
     """Write instants, read starts (fb opening with the input switch open)
-    and read instants of a single-cell deck."""
+    and read instants of a single-cell deck. joins_expected, where given,
+    is the number of read starts, cut reads included."""
     time = table["time"]
     level = vdd / 2
     fb_open = measure.crossings(time, table["fbgate"], level, rising=False)
@@ -228,6 +229,9 @@ def read_slots(table, vdd, writes_expected, reads_expected):
     if len(writes) != writes_expected or len(reads) != reads_expected:
         raise measure.MeasureError(f"{len(writes)} writes and {len(reads)} reads, "
                                    f"expected {writes_expected} and {reads_expected}")
+    if joins_expected is not None and len(starts) != joins_expected:
+        raise measure.MeasureError(f"{len(starts)} cells joined for a read, expected "
+                                   f"{joins_expected}, so a read was cut before valid")
     begun = [starts[starts < instant] for instant in reads]
     if any(found.size == 0 for found in begun):
         raise measure.MeasureError("a read without its opening of fb")
@@ -297,10 +301,12 @@ def reread_deck(path, vdd):
 
 def droop_deck(path, vdd):
     """Cells 0 and 1 written alike, cell 0 read at once and cell 1 after the
-    hold, with cell 0 read again between them."""
+    hold, with cell 0 read again between them. A further join fails the
+    deck, because a read cut by a reset disturbs the cell it joined, and
+    the first burst's next cell is the one held."""
     table = measure.read_table(path)
     time = table["time"]
-    writes, _, reads = read_slots(table, vdd, 2, 3)
+    writes, _, reads = read_slots(table, vdd, 2, 3, joins_expected=3)
     vin = measure.value_at(time, table["vinp"] - table["vinn"], writes)
     vout = measure.value_at(time, table["voutp"] - table["voutn"], reads)
     change = (vout[2] - vin[1]) - (vout[0] - vin[0])

@@ -402,6 +402,52 @@ def test_pedestal_deck_with_a_read_missing_fails(tmp_path):
         model.pedestal_deck(os.path.join(CASES, "garbled_wrdata.txt"), VDD)
 
 
+def synthetic_droop(rate=1e3, cut=False, tick=12.5e-9, grid=0.5e-9):
+    """Cells 0 and 1 written at +0.4 V, cell 0 read at once, then cells 0
+    and 1 read after a hold, the held value of cell 1 moving toward zero at
+    rate. With cut, cell 1 is also joined after the first read and released
+    by reset before valid."""
+    time = np.arange(0.0, 3.2e-6, grid)
+    writes = np.array([0.1e-6, 0.2e-6])
+    starts = np.array([0.5e-6, 2.5e-6, 2.5e-6 + 8 * tick])
+    vin = np.full_like(time, 0.4)
+    vout = np.zeros_like(time)
+    fbgate = np.full_like(time, VDD)
+    sin = np.full_like(time, VDD)
+    valid = np.zeros_like(time)
+    for instant in writes:
+        fbgate[(time >= instant) & (time < instant + tick)] = 0.0
+    sin[(time >= starts[0] - 3 * tick) & (time < starts[0] + 18 * tick)] = 0.0
+    sin[(time >= starts[1] - 3 * tick) & (time < starts[2] + 9 * tick)] = 0.0
+    extra_hold = (starts[2] - writes[1]) - (starts[0] - writes[0])
+    values = [0.399, 0.3985, 0.399 - rate * extra_hold]
+    for start, value in zip(starts, values):
+        inside = (time >= start) & (time < start + 5 * tick)
+        fbgate[inside] = 0.0
+        vout[(time >= start) & (time < start + 6 * tick)] = value
+        valid[(time >= start + 4 * tick) & (time < start + 5 * tick)] = VDD
+    if cut:
+        fbgate[(time >= starts[0] + 8 * tick) & (time < starts[0] + 10 * tick)] = 0.0
+    return {"time": time, "vinp": 0.45 + vin / 2, "vinn": 0.45 - vin / 2,
+            "voutp": 0.45 + vout / 2, "voutn": 0.45 - vout / 2,
+            "fbgate": fbgate, "sin": sin, "valid": valid}
+
+
+def test_droop_deck_of_a_known_rate(tmp_path):
+    path = os.path.join(str(tmp_path), "droop.txt")
+    write_table(path, synthetic_droop(rate=1e3))
+    assert model.droop_deck(path, VDD) == pytest.approx(1e3, rel=1e-3)
+    write_table(path, synthetic_droop(rate=-2e3))
+    assert model.droop_deck(path, VDD) == pytest.approx(-2e3, rel=1e-3)
+
+
+def test_droop_deck_with_a_cut_read_fails(tmp_path):
+    path = os.path.join(str(tmp_path), "droop.txt")
+    write_table(path, synthetic_droop(cut=True))
+    with pytest.raises(measure.MeasureError, match="joined"):
+        model.droop_deck(path, VDD)
+
+
 def test_droop_rate_sign_and_size():
     # +0.4 V losing 2 mV over 20 us, and -0.4 V gaining 2 mV
     assert model.droop_v_per_s(0.4, -2e-3, 20e-6) == pytest.approx(100.0)

@@ -27,33 +27,39 @@ two equal capacitors in the loop would.
 1 Read terms beyond the loop gain
 ---------------------------------
 
-With the loop gain as its only read term, the model read the line at
-0.053 % FS against 0.164 % FS on the transistors at tt, so it missed the
-0.1 % FS of agreement. The missing term is the one that gives the pattern
-bench its gain error of about -0.8 % (doc/notes, summing-line coupling).
 In a read the summing node is a virtual ground whose charge sets the
 output, and charge coupled into it by wiring and switch parasitics from
-nets that move during the read stays in the result. Two such nets move by
-different amounts:
+nets that move during the read stays in the result. Two such nets move:
 
 * the output, which moves from the reset level to the value read, so its
   share scales with that value (READ_GAIN_ERROR);
-* the bit line, which starts each read where it was left, at the input as
-  sin opened for the first read of a burst and at the previous read-back
-  for the others, so its share scales with the step from there
-  (BITLINE_SHARE).
+* the bit line, whose share scales with its step from where the read found
+  it (BITLINE_SHARE). The model takes that level from the output while
+  sout was closed, from the input while sin was closed, and otherwise from
+  where the last of the two left it.
 
-Both come from the pedestal deck, which writes 0, +375 and -375 mV and
-reads them in that order. Its bit-line steps of +375, +375 and -750 mV and
-its three levels separate the pedestal, the gain error and the bit line's
-share. The fit's gain error holds the finite loop gain, which the model
-applies on its own, so 1/T is added back to READ_GAIN_ERROR. Without the
-bit line's share, the -1.0 mV of the 0 V cell, nearly all of it the bit
-line's step of +375 mV, would be taken for the pedestal. A first bench
-that did so, with the loop gain as its only read term, read 0.130 % FS
-against 0.164 % FS, inside the limit only because that false pedestal
-stood in for the missing terms. In the alternating pattern every step is
-about twice the level, so that bench sees both shares as one gain error.
+The sequencer precharges the bit line to the output's reset level through
+sout before every join, so every step is the value less one constant and
+the bit line's share acts as part of the read gain. Both terms and the
+pedestal come from the pedestal deck, which writes 0, +375 and -375 mV
+and reads them in that order, with the bit line's level taken as the
+output as fb opens. Because the deck's steps follow its levels, it cannot
+tell the two shares apart, and a fit of all three terms would split the
+gain between them at random. The fit (read_terms in benches/model.py)
+therefore folds the bit line's share into the gain error whenever the part
+of the steps that the levels do not explain is under a tenth of the
+levels' spread. It then fits the pedestal and gain error alone and reports
+the share as zero, and the pedestal takes up the share times the reset
+level, under a microvolt. Decks whose steps do not follow their levels are
+fitted for all three terms. The fit's gain error holds the finite loop
+gain, which the model applies on its own, so 1/T is added back to
+READ_GAIN_ERROR.
+
+Before the precharge the bit line started at the input for the first read
+of a burst and at the previous read-back for the others. The pedestal
+deck's steps of +375, +375 and -750 mV then separated the three terms, and
+without them the model read the line at 0.053 % FS against 0.164 % FS on
+the transistors at tt.
 
 2 Parameters
 ------------
@@ -72,9 +78,10 @@ BANDWIDTH_HZ       pedestal                    20 % to 5 % of the +375 mV read's
 SLEW_V_PER_S       pedestal                    steepest 1 ns slope between 10 % and
                                                90 % of the same step
 OFFSET_V           pedestal                    output in reset before that read
-PEDESTAL_V,        pedestal                    fit of the three read-backs
-READ_GAIN_ERROR,
-BITLINE_SHARE
+PEDESTAL_V,        pedestal                    fit of the three read-backs against
+READ_GAIN_ERROR                                the level, the bit line's share
+                                               included
+BITLINE_SHARE      pedestal                    0, folded into READ_GAIN_ERROR
 LOSS_PER_READ      reread                      largest change between three reads of
                                                +375 mV
 DROOP_V_PER_S      droop                       change over 20 us with the bit line at
@@ -101,11 +108,42 @@ in 1024 samples (113 is prime). Its input runs on a time that stops
 between write bursts, so every burst continues the phase of the one before
 and the 1024 written samples are one tone sampled at 10 MS/s.
 
-The figures at the three corners are given in the following table, with
-the row extracted, from the tree in which the line and reread decks apply
-the sequencer's skew bound (doc/notes, sequencer flow) and the CMFB tail
-hangs on pbias (doc/notes, output common mode under mismatch). Before
-those two changes the agreement was 0.0038, 0.0015 and 0.0088 % FS.
+The figures at tt with the precharged read are given in the following
+table, with the row extracted. The droop deck as committed cuts a read of
+the cell it holds (doc/notes, droop deck), which makes its droop rate and
+the model's error far too large. The second column takes the droop rate
+from a copy of that deck with its clock stops corrected, and the bench's
+other parameters and transistor line unchanged.
+
+============================  ==============  ==============
+Figure                        droop deck as   droop deck
+                              committed       corrected
+============================  ==============  ==============
+agreement_pct (% FS)          0.1753          0.0054
+sndr_db                       51.5            57.5
+transistor_error_pct (% FS)   0.2174          0.2174
+model_error_pct (% FS)        0.3926          0.2120
+loop_gain_db                  65.8            65.8
+bandwidth_mhz                 30.2            30.2
+slew_v_per_us                 39.3            39.3
+offset_mv                     -0.133          -0.133
+pedestal_mv                   0.244           0.244
+read_gain_error_pct           -0.576          -0.576
+bitline_share_pct             0 (folded)      0 (folded)
+loss_per_read_pct             0.429           0.429
+droop_mv_per_us               0.972           0.0013
+noise_mv                      0.382           0.382
+============================  ==============  ==============
+
+The read gain error of -0.576 % is close to the sum of the two shares
+before the precharge, -0.246 % and -0.313 %. A read leaves its own error in
+the cell, so the loss per read has grown with it, from 0.079 % to 0.429 %.
+
+The figures at the three corners before the precharge are given in the
+following table, with the row extracted, from the tree in which the line
+and reread decks apply the sequencer's skew bound (doc/notes, sequencer
+flow) and the CMFB tail hangs on pbias (doc/notes, output common mode
+under mismatch).
 
 ============================  ==========  ==========  ==========
 Figure                        tt          ss_cold     ff_hot
@@ -135,16 +173,19 @@ takes about 6 min of wall time. The model runs take under 10 s.
 4 Limits of the model
 ---------------------
 
-A second read burst of the pedestal deck's three cells, run once as a
-design aid, moved their read-backs by -1.1, -1.6 and +2.9 mV, with every
-bit line starting where it did in the first burst. Neither the loss per
-read (0.08 to 0.09 %) nor the bit line's share explains that, and the
-model holds no term for it, so it describes one read per write. The model
+Before the precharge, a second read burst of the pedestal deck's three
+cells, run once as a design aid, moved their read-backs by -1.1, -1.6 and
++2.9 mV, which neither the loss per read (0.08 to 0.09 %) nor the bit
+line's share explained. The model holds one loss per read for every read
+and describes one read per write best. The model
 has no tracking lag or aperture, because its input is sampled at the fb
 edge itself, and no nonlinearity. Slow mode needs its own parameters, which
 the bench does not extract.
 
-Figures: signoff run signoff/spuram.toml (tt) and signoff sim
+Figures: with the precharge, signoff sim signoff/spuram.toml model
+--corner tt, extracted row, with the other blocks as schematics, and for
+the corrected droop deck the same decks' data with the model run by hand.
+Before the precharge, signoff run signoff/spuram.toml (tt) and signoff sim
 signoff/spuram.toml model (ss_cold, ff_hot), 2026-12-20, extracted row.
 The figure without the read terms and the second read burst come from the
 same decks' data with the model run by hand and a copy of the pedestal

@@ -65,16 +65,17 @@ slow corner, sin (37 fF on a sg13g2_buf_1) being the last line and the
 lines reset to one (fb and sin) carrying an inverter after the register.
 A bound of 1.05 ns, just above the lines' own delay at the slow corner,
 makes the flow size the late lines up, and the spread fell to 0.061 ns.
-The bound is then the binding setup path. With the sequencer's longer
-lead-in for a slow read after a fast write (note 22) the spread is
-0.086 ns at the slow corner, with 0.008 ns of setup slack. A
+The bound is then the binding setup path. With the precharged read, whose
+lead-in and tail widen the burst state, the spread is 0.068 ns at the slow
+corner, with 0.027 ns of setup slack. A
 maximum transition of 0.1 ns on the lines was tried first and was not
 repaired by the flow, so it is not used.
 
-Figures: signoff sim signoff/spuram.toml flow on 2026-12-20, from the RTL
-with the longer lead-in, which met the rows route_violations, setup_slack,
-hold_slack, timing_derate and sequencer_skew. The route left no violation,
-and the design holds 3,531 um2 of cells in a 140 um square die. The power is at 80 MHz with the clock
+Figures: python3 flow/run_flow.py (make flow), from the RTL with the
+precharged read, whose figures meet the rows route_violations,
+setup_slack, hold_slack, timing_derate and sequencer_skew. The route left
+no violation, and the design holds 3,923 um2 of cells in a 140 um square
+die. The power is at 80 MHz with the clock
 running and every input toggling at 0.1 per cycle, the activity carried
 through the logic by OpenSTA. The clock stops between bursts, so a line
 pays it only while a burst runs.
@@ -88,27 +89,27 @@ pays it only while a burst runs.
      - Fast
      - Typical
    * - Worst setup slack (ns)
-     - 0.008
-     - 0.555
+     - 0.027
+     - 0.560
      -
    * - Worst hold slack (ns)
-     - 0.214
-     - 0.167
+     - 0.165
+     - 0.155
      -
    * - Derate read back (%)
      - 5
      - 5
      -
    * - Skew of the switch lines (ns)
-     - 0.086
-     - 0.035
+     - 0.068
+     - 0.031
      -
    * - Power (uW)
      -
      -
-     - 407
+     - 426
 
-The whole run took 3.0 minutes of wall time and 3.6 minutes of CPU on two
+The whole run took 2.4 minutes of wall time and 3.0 minutes of CPU on two
 threads, which the script always uses, so that the result does not follow
 the machine's size.
 
