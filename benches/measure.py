@@ -298,6 +298,27 @@ def bench_droop(folder, vdd):
     return {"droop_mv": 1e3 * abs(held - at_once)}
 
 
+def loop_gain_plateau(frequency, gain_db):
+    """Largest loop gain below the first 0 dB crossing and its frequency.
+    Leakage from the summing nodes lowers a read loop's gain under a few
+    kilohertz, where no read lasts, and the OTA's dominant pole lowers it
+    above, so the plateau between them is the gain that a read settles
+    with, and a lower bound of it."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if frequency.size < 3 or frequency.size != gain_db.size or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop sweep too short or not rising in frequency")
+    below = np.nonzero(gain_db < 0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls through 0 dB")
+    if below[0] == 0:
+        raise MeasureError("loop gain below 0 dB at the lowest frequency")
+    index = int(np.argmax(gain_db[:below[0]]))
+    if index == below[0] - 1:
+        raise MeasureError("loop gain rises up to its crossing")
+    return float(gain_db[index]), float(frequency[index])
+
+
 def middlebrook(voltage_ratio, current_ratio):
     """Loop gain from the voltage and current injection ratios at one
     point: T = (Tv Ti - 1) / (Tv + Ti + 2)."""
@@ -340,7 +361,10 @@ def bench_loop(folder, vdd):
             margin, crossing = phase_margin_deg(frequency, gain_db, phase_deg)
             figures[f"{loop}_{phase}_pm_deg"] = margin
             figures[f"{loop}_{phase}_crossing_mhz"] = crossing / 1e6
-            figures[f"{loop}_{phase}_dc_gain_db"] = float(gain_db[0])
+            plateau, at = loop_gain_plateau(frequency, gain_db)
+            figures[f"{loop}_{phase}_gain_db"] = plateau
+            figures[f"{loop}_{phase}_gain_khz"] = at / 1e3
+            figures[f"{loop}_{phase}_gain_1khz_db"] = float(np.interp(3.0, np.log10(frequency), gain_db))
             worst[loop] = min(worst.get(loop, math.inf), margin)
     figures["dm_pm_deg"] = worst["dm"]
     figures["cm_pm_deg"] = worst["cm"]

@@ -144,16 +144,17 @@ def sndr_db(samples, cycles):
 # ----------------------------------------------------------------------------
 
 def loop_gain(voltage, current):
-    """Differential read-loop gain at the lowest frequency of the sweep,
-    linear, from Middlebrook's voltage and current ratios."""
+    """Differential read-loop gain at its plateau, linear, and the frequency
+    there, from Middlebrook's voltage and current ratios."""
     frequency = voltage["frequency"]
-    if not np.allclose(frequency, current["frequency"]):
+    if frequency.shape != current["frequency"].shape or not np.allclose(frequency, current["frequency"]):
         raise measure.MeasureError("loop injections run on different frequencies")
-    gain = measure.middlebrook(voltage["dm_re"][0] + 1j * voltage["dm_im"][0],
-                               current["dm_re"][0] + 1j * current["dm_im"][0])
-    if gain.real <= 1.0:
-        raise measure.MeasureError(f"read-loop gain {gain:.3g} not above 1 at the lowest frequency")
-    return float(abs(gain)), float(frequency[0])
+    gain = measure.middlebrook(voltage["dm_re"] + 1j * voltage["dm_im"],
+                               current["dm_re"] + 1j * current["dm_im"])
+    if gain[0].real <= 1.0:
+        raise measure.MeasureError(f"read-loop gain {gain[0]:.3g} not above 1 at the lowest frequency")
+    plateau_db, at = measure.loop_gain_plateau(frequency, 20.0 * np.log10(np.abs(gain)))
+    return 10.0 ** (plateau_db / 20.0), at
 
 
 def step_window(time, signal, start, stop):
@@ -316,9 +317,7 @@ def droop_deck(path, vdd):
 def loop_deck(folder):
     voltage = measure.read_table(os.path.join(folder, "loop_read_v.txt"))
     current = measure.read_table(os.path.join(folder, "loop_read_i.txt"))
-    gain, frequency = loop_gain(voltage, current)
-    if not 500.0 <= frequency <= 2000.0:
-        raise measure.MeasureError(f"loop sweep starts at {frequency:g} Hz, expected 1 kHz")
+    gain, _ = loop_gain(voltage, current)
     return gain
 
 

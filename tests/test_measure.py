@@ -289,8 +289,9 @@ SUM_CM = {"write": 0.45, "read": 0.43, "reset": 0.44}
 def test_loop_bench_known_answer(tmp_path):
     write_loop_files(tmp_path, 2000.0, SUM_CM)
     figures = measure.bench_loop(str(tmp_path), VDD)
-    assert figures["dm_read_dc_gain_db"] == pytest.approx(66.02, abs=0.05)
-    assert figures["dm_reset_dc_gain_db"] == pytest.approx(66.02, abs=0.05)
+    assert figures["dm_read_gain_db"] == pytest.approx(66.02, abs=0.05)
+    assert figures["dm_reset_gain_db"] == pytest.approx(66.02, abs=0.05)
+    assert figures["dm_read_gain_1khz_db"] == pytest.approx(66.02, abs=0.05)
     assert figures["sum_cm_write_v"] == pytest.approx(0.45)
     assert figures["sum_cm_read_v"] == pytest.approx(0.43)
     assert figures["sum_cm_reset_v"] == pytest.approx(0.44)
@@ -339,6 +340,49 @@ def test_loop_bench_needs_the_reset_configuration(tmp_path):
     (tmp_path / "loop_reset_v.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(str(tmp_path), VDD)
+
+
+def leaky_loop(gain, leak_zero, pole1):
+    """A read loop whose summing-node leakage shunts it below leak_zero:
+    T = T0 (j f / fz) / (1 + j f / fz) / (1 + j f / p1) / (1 + j f / 100 MHz)."""
+    frequency = np.logspace(3, 10, 281)
+    s = 1j * frequency
+    loop = gain * (s / leak_zero) / (1 + s / leak_zero) / (1 + s / pole1) / (1 + s / 1e8)
+    return frequency, 20 * np.log10(np.abs(loop))
+
+
+def test_plateau_of_a_loop_without_leakage_is_its_low_frequency_gain():
+    frequency, gain_db, _, _ = two_pole_loop(2000.0, 1e5, 1e8)
+    plateau, at = measure.loop_gain_plateau(frequency, gain_db)
+    assert plateau == pytest.approx(66.02, abs=0.05)
+    assert at == pytest.approx(frequency[0])
+
+
+def test_plateau_lies_above_the_leakage_corner():
+    # T0 of 2000 with leakage below 200 Hz and the OTA pole at 100 kHz:
+    # 1 kHz reads 0.17 dB low, the plateau within 0.05 dB of T0, and a
+    # gain of half or twice T0 is 6 dB away
+    frequency, gain_db = leaky_loop(2000.0, 200.0, 1e5)
+    plateau, at = measure.loop_gain_plateau(frequency, gain_db)
+    assert plateau == pytest.approx(20 * np.log10(2000.0), abs=0.05)
+    assert 2e3 < at < 2e4
+    assert gain_db[0] < plateau - 0.1
+
+
+def test_plateau_is_a_lower_bound_where_leakage_and_pole_meet():
+    frequency, gain_db = leaky_loop(2000.0, 1e3, 5e3)
+    plateau, _ = measure.loop_gain_plateau(frequency, gain_db)
+    assert gain_db[0] < plateau < 20 * np.log10(2000.0)
+
+
+def test_plateau_rejects_a_loop_that_never_crosses_or_starts_low():
+    frequency, gain_db, _, _ = two_pole_loop(2000.0, 1e5, 1e8)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain_plateau(frequency[:20], gain_db[:20])
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain_plateau(frequency, gain_db - 80.0)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_gain_plateau(frequency[::-1], gain_db[::-1])
 
 
 def test_middlebrook_recovers_a_known_loop():

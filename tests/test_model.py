@@ -259,28 +259,47 @@ def test_flat_edge_fails():
         model.bandwidth_hz(time, signal, start, stop)
 
 
+def split_loop(loop, ratio):
+    """Middlebrook's voltage and current ratios of a loop T split where the
+    load is ratio times the source impedance."""
+    frequency = np.logspace(3, 10, 281)
+    response = loop(1j * frequency)
+    voltage = response * (1 + ratio) + ratio
+    current = response * (1 + 1 / ratio) + 1 / ratio
+    return ({"frequency": frequency, "dm_re": voltage.real, "dm_im": voltage.imag},
+            {"frequency": frequency, "dm_re": current.real, "dm_im": current.imag})
+
+
 def test_loop_gain_of_a_known_middlebrook_pair():
-    # T = (Tv Ti - 1) / (Tv + Ti + 2)
-    voltage = {"frequency": np.array([1e3, 1e4]), "dm_re": np.array([1000.0, 100.0]),
-               "dm_im": np.array([0.0, -10.0])}
-    gain, frequency = model.loop_gain(voltage, dict(voltage))
-    assert gain == pytest.approx((1000.0 * 1000.0 - 1) / 2002.0)
-    assert frequency == 1e3
-    # unequal ratios: Tv = 2000, Ti = 500 gives (1e6 - 1) / 2502
-    current = dict(voltage, dm_re=np.array([500.0, 100.0]))
-    voltage = dict(voltage, dm_re=np.array([2000.0, 100.0]))
-    assert model.loop_gain(voltage, current)[0] == pytest.approx((1e6 - 1) / 2502.0)
-    assert model.loop_gain(current, voltage)[0] == pytest.approx((1e6 - 1) / 2502.0)
+    def loop(s):
+        return 2000.0 / (1 + s / 1e4) / (1 + s / 1e8)
+    voltage, current = split_loop(loop, 2.0)
+    gain, frequency = model.loop_gain(voltage, current)
+    assert gain == pytest.approx(2000.0, rel=0.01)
+    assert frequency == pytest.approx(1e3)
+    # the split's side does not matter, and half the gain is found as half
+    assert model.loop_gain(current, voltage)[0] == pytest.approx(gain, rel=1e-6)
+    voltage, current = split_loop(lambda s: loop(s) / 2, 0.5)
+    assert model.loop_gain(voltage, current)[0] == pytest.approx(1000.0, rel=0.01)
+
+
+def test_loop_gain_is_taken_above_the_leakage_corner():
+    def loop(s):
+        return 2000.0 * (s / 200.0) / (1 + s / 200.0) / (1 + s / 1e5) / (1 + s / 1e8)
+    voltage, current = split_loop(loop, 2.0)
+    gain, frequency = model.loop_gain(voltage, current)
+    assert gain == pytest.approx(2000.0, rel=0.01)
+    assert frequency > 1e3
 
 
 def test_inverted_or_mismatched_loop_fails():
-    voltage = {"frequency": np.array([1e3]), "dm_re": np.array([-1000.0]),
-               "dm_im": np.array([0.0])}
+    voltage, current = split_loop(lambda s: -2000.0 / (1 + s / 1e4) / (1 + s / 1e8), 2.0)
     with pytest.raises(measure.MeasureError):
-        model.loop_gain(voltage, dict(voltage))
-    current = dict(voltage, frequency=np.array([2e3]), dm_re=np.array([1000.0]))
+        model.loop_gain(voltage, current)
+    voltage, current = split_loop(lambda s: 2000.0 / (1 + s / 1e4) / (1 + s / 1e8), 2.0)
+    current = dict(current, frequency=current["frequency"] * 2)
     with pytest.raises(measure.MeasureError):
-        model.loop_gain(dict(voltage, dm_re=np.array([1000.0])), current)
+        model.loop_gain(voltage, current)
 
 
 def test_read_terms_of_known_reads():
