@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 .param m           = 4
 .param speed_level = 0
+.param reads       = 1
 
 * 0.8 V pp differential tone, 113/1024 of 10 MHz
 Vsrcp  srcp  0  SIN(0.45  0.2 1.1035meg)

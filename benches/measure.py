@@ -128,17 +128,65 @@ def readback_errors_mv(table, vdd, cells=CELLS):
     return 1e3 * (vout - vin)
 
 
-def line_fit(vin, vout):
-    """Straight line through the read-backs against their inputs: gain
-    error in % and offset in mV."""
-    vin = np.asarray(vin, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if vin.size < 3 or vin.size != vout.size:
-        raise MeasureError("too few read-backs for a straight-line fit")
-    if np.ptp(vin) < 0.1:
-        raise MeasureError("inputs span too little for a straight-line fit")
-    slope, intercept = np.polyfit(vin, vout, 1)
-    return 100.0 * (slope - 1.0), 1e3 * intercept
+def error_fit(values, reads, previous=None):
+    """Least-squares fit of each read's error against its written value,
+    the previous read's value where one is given, and a constant. Returns
+    the gain and history terms in %, the offset in mV and the residue in
+    mV RMS, all from volts."""
+    columns = [np.asarray(values, dtype=float)]
+    if previous is not None:
+        columns.append(np.asarray(previous, dtype=float))
+    reads = np.asarray(reads, dtype=float)
+    if any(column.shape != reads.shape or column.ndim != 1 for column in columns):
+        raise MeasureError("fit inputs differ in length")
+    if reads.size < 8:
+        raise MeasureError("too few reads for a fit")
+    if not all(np.all(np.isfinite(column)) for column in columns + [reads]):
+        raise MeasureError("fit input not finite")
+    if min(np.ptp(column) for column in columns) < 0.1:
+        raise MeasureError("a regressor spans too little for a fit")
+
+    # Two regressors that move together split one term between them at
+    # random, so a variance inflation over 10 is refused.
+    if len(columns) == 2:
+        correlation = np.corrcoef(columns[0], columns[1])[0, 1]
+        if correlation ** 2 > 0.9:
+            raise MeasureError(f"value and previous value collinear (r = {correlation:.3f})")
+
+    error = reads - columns[0]
+    matrix = np.column_stack(columns + [np.ones_like(reads)])
+    terms, _, _, _ = np.linalg.lstsq(matrix, error, rcond=None)
+    residue = error - matrix @ terms
+    return {
+        "gain_pct": 100.0 * terms[0],
+        "history_pct": 100.0 * terms[1] if previous is not None else None,
+        "offset_mv": 1e3 * terms[-1],
+        "residue_mv": 1e3 * math.sqrt(float(np.mean(residue ** 2))),
+    }
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("nothing to compare")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def read_change_pct(values, first, second):
+    """Largest change of a cell from its first read to its second, in % of
+    its written value, negative where the cell shrinks. Cells under 100 mV
+    are left out, because a fixed shift would read as a large share of a
+    small value."""
+    values = np.asarray(values, dtype=float)
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if not values.shape == first.shape == second.shape:
+        raise MeasureError("reads differ in length")
+    kept = np.abs(values) >= 0.1
+    if np.count_nonzero(kept) < 4:
+        raise MeasureError("too few cells of 100 mV or more for a change per read")
+    return largest(100.0 * (second[kept] - first[kept]) / values[kept])
 
 
 def loss_per_read_pct(written, reads_v):
@@ -245,14 +293,44 @@ def bench_line(folder, vdd):
 
 
 def bench_pattern(folder, vdd):
+    """The straight line through the read-backs is the error fit against the
+    written value alone. The previous read's value is within 50 mV of minus
+    the value in this pattern, so the fit with both is refused as collinear,
+    and the gain term here is the gain less the history term."""
     table = read_table(os.path.join(folder, "line.txt"))
     vin, vout = readbacks(table, vdd, CELLS)
-    gain_error, offset = line_fit(vin, vout)
+    fit = error_fit(vin, vout)
     return {
         "max_error_mv": worst_error_mv(1e3 * (vout - vin)),
-        "gain_error_pct": gain_error,
-        "offset_mv": offset,
+        "gain_error_pct": fit["gain_pct"],
+        "offset_mv": fit["offset_mv"],
+        "residue_mv": fit["residue_mv"],
     }
+
+
+def bench_levels(folder, vdd):
+    """Sixteen levels written once and read in two bursts. Each read is
+    fitted in its own pass, because the second holds the first's change.
+    The first read of the line has no previous read and is left out of the
+    first pass's fit. The error is the transient's alone, with no noise."""
+    table = read_table(os.path.join(folder, "line.txt"))
+    values, outputs = readbacks(table, vdd, CELLS, reads=2 * CELLS)
+    first, second = outputs[:CELLS], outputs[CELLS:]
+    errors = 1e3 * (first - values)
+    fits = {
+        "first": error_fit(values[1:], first[1:], first[:-1]),
+        "second": error_fit(values, second, outputs[CELLS - 1:-1]),
+    }
+    figures = {
+        "error_pct": rms_error_pct(errors, 0.0),
+        "error_worst_mv": worst_error_mv(errors),
+        "history_pct": largest([fit["history_pct"] for fit in fits.values()]),
+        "change_pct": read_change_pct(values, first, second),
+    }
+    for read, fit in fits.items():
+        for name, value in fit.items():
+            figures[f"{read}_{name}"] = value
+    return figures
 
 
 def bench_single(folder, vdd, cells):
@@ -345,6 +423,7 @@ def bench_one_cell(folder, vdd):
 BENCHES = {
     "line": bench_line,
     "pattern": bench_pattern,
+    "levels": bench_levels,
     "pedestal": bench_pedestal,
     "single_high": bench_one_cell,
     "reread": bench_reread,

@@ -3,10 +3,24 @@
 * ----------------------------------------------------------------------------
 * ngspice's devices are silent in transient, so the noise of a clocked
 * store is estimated here with the switches held: cell 0 tracking for the
-* write phase, cell 0 joined for the read phase. Noise below 100 kHz is left
-* out because a write and the read of the same cell, under 2 us apart, cancel
-* it as a correlated double sample. The including deck sets speed_level.
+* write phase, cell 0 joined for the read phase. The including deck sets
+* speed_level and m, the ticks of a slot position (1 fast, 4 slow).
 .include $ROOT/benches/store.spice
+
+* ----------------------------------------------------------------------------
+* Lower end of the integration
+* ----------------------------------------------------------------------------
+* A write and the read of the same cell act as a correlated double sample of
+* span T, which cancels noise below 1/(2 pi T), so the integration starts
+* there. A cell is written when fb opens at position 6 of its write slot and
+* read when valid falls at the end of position 4 of its read slot. The rest
+* of the write burst and the read slots before the cell's hold 122 positions
+* whatever the cell. With the idle tick, three positions of lead-in and five
+* of the read slot, T is 130 positions and a tick (1.64 us fast, 6.51 us
+* slow). ngspice's expressions know no pi.
+.param tick = 12.5n
+.param span = {(130*m + 1)*tick}
+Vcds   fcds    0  {1/(6.283185307*span)}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and input
@@ -61,11 +75,12 @@ Rhold2 voutn   xdut.sumn  1t
 set num_threads=1
 optran 0 0 0 2n 2u 0
 let vsup = @vdd[dc]
+let fcds = @vcds[dc]
 
 * ----------------------------------------------------------------------------
 * Write phase
 * ----------------------------------------------------------------------------
-noise v(wnoise) vsrcp dec 20 100k 10g
+noise v(wnoise) vsrcp dec 20 $&fcds 10g
 setplot noise2
 echo "noise_write_v $&onoise_total" > values.txt
 
@@ -75,7 +90,7 @@ echo "noise_write_v $&onoise_total" > values.txt
 alter vfb   dc = 0
 alter vsin  dc = 0
 alter vsout dc = $&vsup
-noise v(voutp, voutn) vsrcp dec 20 100k 10g
+noise v(voutp, voutn) vsrcp dec 20 $&fcds 10g
 setplot noise4
 echo "noise_read_v $&onoise_total" >> values.txt
 .endc

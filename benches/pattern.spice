@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 .param m           = 1
 .param speed_level = {vdd}
+.param reads       = 1
 
 * ----------------------------------------------------------------------------
 * Levels

@@ -14,6 +14,10 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
 
+sys.path.insert(0, os.path.join(HERE, "cases"))
+
+import random_levels  # noqa: E402
+
 VDD = 1.2
 CASES = os.path.join(HERE, "cases")
 
@@ -315,21 +319,101 @@ def test_middlebrook_recovers_a_known_loop():
 # Straight-line fit, pedestal levels and repeated reads
 # ----------------------------------------------------------------------------
 
-def test_line_fit_known_gain_and_offset_either_sign():
+def test_error_fit_without_history_known_gain_and_offset_either_sign():
     vin = np.linspace(-0.375, 0.375, 16)
-    gain, offset = measure.line_fit(vin, 0.995 * vin + 2e-3)
-    assert gain == pytest.approx(-0.5, abs=1e-9)
-    assert offset == pytest.approx(2.0, abs=1e-9)
-    gain, offset = measure.line_fit(vin, 1.005 * vin - 1e-3)
-    assert gain == pytest.approx(0.5, abs=1e-9)
-    assert offset == pytest.approx(-1.0, abs=1e-9)
+    fit = measure.error_fit(vin, 0.995 * vin + 2e-3)
+    assert fit["gain_pct"] == pytest.approx(-0.5, abs=1e-9)
+    assert fit["offset_mv"] == pytest.approx(2.0, abs=1e-9)
+    assert fit["history_pct"] is None
+    fit = measure.error_fit(vin, 1.005 * vin - 1e-3)
+    assert fit["gain_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert fit["offset_mv"] == pytest.approx(-1.0, abs=1e-9)
 
 
-def test_line_fit_needs_a_span():
+def test_error_fit_needs_a_span():
     with pytest.raises(measure.MeasureError):
-        measure.line_fit([0.1, 0.1, 0.1], [0.1, 0.1, 0.1])
+        measure.error_fit([0.1] * 10, [0.1] * 10)
     with pytest.raises(measure.MeasureError):
-        measure.line_fit([-0.3, 0.3], [-0.3, 0.3])
+        measure.error_fit([-0.3, 0.3], [-0.3, 0.3])
+
+
+def random_reads(gain, history, offset, residue=0.0, seed=5):
+    """Sixteen levels and their reads with the given terms, in volts."""
+    generator = np.random.default_rng(seed)
+    values = generator.uniform(-0.4, 0.4, 16)
+    previous = np.roll(values, 1)
+    wobble = residue * np.where(np.arange(16) % 2, 1.0, -1.0)
+    reads = values + gain * values + history * previous + offset + wobble
+    return values, reads, previous
+
+
+def test_error_fit_known_terms_either_sign():
+    values, reads, previous = random_reads(-0.006, 0.0003, 0.4e-3)
+    fit = measure.error_fit(values, reads, previous)
+    assert fit["gain_pct"] == pytest.approx(-0.6, abs=1e-9)
+    assert fit["history_pct"] == pytest.approx(0.03, abs=1e-9)
+    assert fit["offset_mv"] == pytest.approx(0.4, abs=1e-9)
+    assert fit["residue_mv"] == pytest.approx(0.0, abs=1e-9)
+    values, reads, previous = random_reads(0.003, -0.0012, -0.2e-3)
+    fit = measure.error_fit(values, reads, previous)
+    assert fit["gain_pct"] == pytest.approx(0.3, abs=1e-9)
+    assert fit["history_pct"] == pytest.approx(-0.12, abs=1e-9)
+    assert fit["offset_mv"] == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_error_fit_residue_is_what_the_terms_leave():
+    values, reads, previous = random_reads(-0.006, 0.0, 0.0, residue=0.2e-3)
+    fit = measure.error_fit(values, reads, previous)
+    assert 0.1 < fit["residue_mv"] <= 0.2
+    assert fit["gain_pct"] == pytest.approx(-0.6, abs=0.02)
+
+
+def test_error_fit_refuses_collinear_regressors():
+    # after precharge the bit line's step is the value less a constant
+    values, reads, _ = random_reads(-0.006, 0.0, 0.0)
+    step = values - 0.45e-3 + 1e-6 * np.cos(np.arange(16))
+    with pytest.raises(measure.MeasureError):
+        measure.error_fit(values, reads, step)
+    with pytest.raises(measure.MeasureError):
+        measure.error_fit(values, reads, -values + 0.02 * (np.arange(16) % 2))
+
+
+def test_error_fit_refuses_garbled_inputs():
+    values, reads, previous = random_reads(-0.006, 0.0, 0.0)
+    for broken in (np.append(reads, 0.1), np.where(np.arange(16) == 3, np.nan, reads)):
+        with pytest.raises(measure.MeasureError):
+            measure.error_fit(values, broken, previous)
+    with pytest.raises(measure.MeasureError):
+        measure.error_fit(values, reads, previous[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.error_fit(values[:5], reads[:5], previous[:5])
+
+
+def test_largest_keeps_the_sign_either_order():
+    assert measure.largest([0.02, -0.05]) == -0.05
+    assert measure.largest([-0.05, 0.02]) == -0.05
+    assert measure.largest([0.04, -0.01]) == 0.04
+    assert measure.largest([-0.01, 0.04]) == 0.04
+    with pytest.raises(measure.MeasureError):
+        measure.largest([])
+
+
+def test_read_change_known_answer_and_sign():
+    values = np.array([0.3, -0.2, 0.25, -0.35, 0.05])
+    first = values.copy()
+    second = values * np.array([0.999, 0.9995, 1.0, 1.0, 0.9])
+    # the 50 mV cell is left out, the 300 mV cell shrinks by 0.1 %
+    assert measure.read_change_pct(values, first, second) == pytest.approx(-0.1)
+    second = values * np.array([1.0, 1.002, 1.0, 0.999, 1.0])
+    assert measure.read_change_pct(values, first, second) == pytest.approx(0.2)
+
+
+def test_read_change_needs_large_cells_and_equal_reads():
+    values = np.array([0.3, 0.05, -0.02, 0.01, -0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.read_change_pct(values, values, values)
+    with pytest.raises(measure.MeasureError):
+        measure.read_change_pct(values, values, values[:-1])
 
 
 def test_pattern_bench_fit_from_the_waveforms(tmp_path):
@@ -338,6 +422,7 @@ def test_pattern_bench_fit_from_the_waveforms(tmp_path):
     assert figures["offset_mv"] == pytest.approx(1.0, abs=0.05)
     assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.02)
     assert figures["max_error_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["residue_mv"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_pedestal_levels_keep_their_cells(tmp_path):
@@ -400,3 +485,68 @@ def test_reread_bench_needs_three_reads(tmp_path):
     write_table(tmp_path / "line.txt", synthetic_reread([0.3735, 0.3720]))
     with pytest.raises(measure.MeasureError):
         measure.bench_reread(str(tmp_path), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Levels read twice
+# ----------------------------------------------------------------------------
+
+def synthetic_levels(values, first, second, tick=12.5e-9):
+    """A write burst of DC levels, then two read bursts of lead-in, sixteen
+    slots and tail, one idle tick apart, as the sequencer runs them. The
+    output during each read slot holds the given read-back."""
+    cells = len(values)
+    step = 0.1e-9
+    read_starts = [(8 * cells + 1 + 3) * tick, (8 * cells + 1 + 3 + 8 * cells + 1 + 1 + 3) * tick]
+    end = read_starts[1] + (8 * cells + 3) * tick
+    time = np.arange(0.0, end, step)
+    fbgate = np.full_like(time, VDD)
+    sin = np.where(time < 8 * cells * tick, VDD, 0.0)
+    valid = np.zeros_like(time)
+    vin = np.full_like(time, values[-1])
+    vout = np.zeros_like(time)
+    for cell in range(cells):
+        write_open = (8 * cell + 6) * tick
+        fbgate[(time >= write_open) & (time < write_open + tick)] = 0.0
+        vin[time >= (8 * cell - 1) * tick] = values[cell]
+        for start, reads in zip(read_starts, (first, second)):
+            slot = start + 8 * cell * tick
+            fbgate[(time >= slot) & (time < slot + 5 * tick)] = 0.0
+            valid[(time >= slot + 4 * tick) & (time < slot + 5 * tick)] = VDD
+            vout[(time >= slot) & (time < slot + 5 * tick + step)] = reads[cell]
+    return {"time": time, "vinp": 0.45 + vin / 2, "vinn": 0.45 - vin / 2,
+            "voutp": 0.45 + vout / 2, "voutn": 0.45 - vout / 2,
+            "fbgate": fbgate, "sin": sin, "valid": valid}
+
+
+def test_levels_bench_from_the_waveforms(tmp_path):
+    values, first, _ = random_reads(-0.005, 0.0002, 0.3e-3)
+    # the second read loses a further 0.05 % of every value
+    second = first - 0.0005 * values
+    write_table(tmp_path / "line.txt", synthetic_levels(values, first, second))
+    figures = measure.bench_levels(str(tmp_path), VDD)
+    errors = (first - values) * 1e3
+    assert figures["error_pct"] == pytest.approx(100 * np.sqrt(np.mean(errors ** 2)) / 800, rel=1e-3)
+    assert figures["first_gain_pct"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["first_history_pct"] == pytest.approx(0.02, abs=1e-3)
+    assert figures["first_offset_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["second_gain_pct"] == pytest.approx(-0.55, abs=1e-3)
+    assert figures["change_pct"] == pytest.approx(-0.05, abs=1e-4)
+
+
+def test_levels_bench_needs_both_reads(tmp_path):
+    values, first, _ = random_reads(-0.005, 0.0, 0.0)
+    table = synthetic_levels(values, first, first)
+    table["valid"][table["time"] > table["time"][-1] - 20 * 12.5e-9] = 0.0
+    write_table(tmp_path / "line.txt", table)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_levels(str(tmp_path), VDD)
+    (tmp_path / "line.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_levels(str(tmp_path), VDD)
+
+
+def test_levels_file_is_the_scripts_output():
+    with open(random_levels.TARGET) as handle:
+        assert handle.read() == random_levels.text()
+    assert np.all(np.abs(random_levels.levels()) <= 0.4)
