@@ -130,9 +130,9 @@ def readback_errors_mv(table, vdd, cells=CELLS):
 
 def error_fit(values, reads, previous=None):
     """Least-squares fit of each read's error against its written value,
-    the previous read's value where one is given, and a constant. Returns
-    the gain and history terms in %, the offset in mV and the residue in
-    mV RMS, all from volts."""
+    the previous read's value where one is given, and a constant, all in
+    volts. Returns the gain and history terms in %, the offset in mV and
+    the residue in mV RMS."""
     columns = [np.asarray(values, dtype=float)]
     if previous is not None:
         columns.append(np.asarray(previous, dtype=float))
@@ -312,7 +312,8 @@ def bench_levels(folder, vdd):
     """Sixteen levels written once and read in two bursts. Each read is
     fitted in its own pass, because the second holds the first's change.
     The first read of the line has no previous read and is left out of the
-    first pass's fit. The error is the transient's alone, with no noise."""
+    first pass's fit, and the history figure is the larger of the two
+    passes' terms. The error is the transient's alone, with no noise."""
     table = read_table(os.path.join(folder, "line.txt"))
     values, outputs = readbacks(table, vdd, CELLS, reads=2 * CELLS)
     first, second = outputs[:CELLS], outputs[CELLS:]
