@@ -147,9 +147,10 @@ A slot is eight ticks of 12.5 ns at 10 MS/s and thirty-two at 2.5 MS/s,
 where every position below is multiplied by four. The table gives the
 positions of rtl/spuram_sequencer.sv. Every switch line leaves a
 flip-flop of the sequencer, and the row's drivers add the order fb opens,
-bot moves, sel and sout move, fb closes, in steps of at least 0.36 ns at
-every corner (a row-level deck of the drivers, schematic, tt, ss_cold and
-ff_hot).
+bot moves, sel moves, fb closes, in steps of at least 0.36 ns at every
+corner (a row-level deck of the drivers, schematic, tt, ss_cold and
+ff_hot). sout stays closed through every position of a read slot, so the
+output precharges the bit line to its reset level before each join.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +160,7 @@ ff_hot).
      - Read slot k
    * - 0
      - sel_k rises (fb and sin closed)
-     - fb falls, sel_k and sout rise
+     - fb falls, sel_k rises (sout closed)
    * - 1 to 3
      - tracking
      - settling
@@ -168,21 +169,30 @@ ff_hot).
      - settling, valid high
    * - 5
      - tracking
-     - sel_k and sout fall, fb rises
+     - sel_k falls, fb rises
    * - 6
      - sel_k and fb fall
-     - reset in unity gain
+     - reset in unity gain, bit line precharged
    * - 7
      - fb rises
-     - reset in unity gain
+     - reset in unity gain, bit line precharged
 
 A write burst starts on the clock edge after write is sampled high. A read
-burst first opens sin for one position, or for two where a slow read
-follows a fast write, so that every join comes after at least two
-positions of reset. A request during a burst is ignored; if write and read
-are both high in idle, the write is taken. Between bursts every cell is
-released, fb and sin are closed and sout is open, so the bit line follows
-the input.
+burst starts with a lead-in of three positions: sin opens, sout closes one
+position later, and two positions of reset with sout closed follow before
+the first join. It ends with a tail position in which sout opens, and sin
+closes one position later as the sequencer returns to idle. A read burst
+of sixteen cells therefore takes 132 positions. A request during a burst
+is ignored; if write and read are both high in idle, the write is taken.
+Between bursts every cell is released, fb and sin are closed and sout is
+open, so the bit line follows the input.
+
+The row's input and output drivers break before make by themselves: each
+opens its switch at once and closes it only after a delay of two units,
+longer than the other's opening. No sequencer state, and no reset, joins
+the input to the output. The row's bench row_switch drives both orders
+with 0.1 ns of pin skew against them and holds the gap between one switch
+reaching its off state and the other leaving it above zero (section 8).
 
 The sequencer's switch lines leave its routed layout within 0.086 ns of
 each other at the slow corner and 0.035 ns at the fast one (section 7).

@@ -313,28 +313,23 @@ def test_loop_bench_takes_the_worst_configuration(tmp_path, phase):
     assert figures["cm_pm_deg"] == pytest.approx(figures[f"cm_{phase}_pm_deg"])
 
 
-def test_loop_bench_needs_its_values(tmp_path):
+@pytest.mark.parametrize("text", [
+    None,
+    "sum_cm_read_v nan\nsum_drop_read_v 0.0002\n",
+    "sum_cm_write_v 0.45\nsum_drop_write_v 0.0002\n",
+    "sum_cm_read_v 0.40\nsum_drop_read_v 0.048\n",
+    "sum_cm_read_v 0.40\nsum_drop_read_v -0.048\n",
+    "sum_cm_read_v 0.40\n",
+])
+def test_loop_bench_rejects_a_missing_or_wrong_read_point(tmp_path, text):
+    # a missing file or value, a value of the other configuration, and
+    # summing nodes 48 mV off the reset level in either direction
     write_loop_files(tmp_path, 2000.0, SUM_CM)
-    (tmp_path / "loop_read_values.txt").unlink()
-    with pytest.raises(measure.MeasureError):
-        measure.bench_loop(str(tmp_path), VDD)
-    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v nan\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_loop(str(tmp_path), VDD)
-    (tmp_path / "loop_read_values.txt").write_text("sum_cm_write_v 0.45\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_loop(str(tmp_path), VDD)
-
-
-def test_loop_bench_rejects_a_read_away_from_the_reset_level(tmp_path):
-    write_loop_files(tmp_path, 2000.0, SUM_CM)
-    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v 0.40\nsum_drop_read_v 0.048\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_loop(str(tmp_path), VDD)
-    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v 0.40\nsum_drop_read_v -0.048\n")
-    with pytest.raises(measure.MeasureError):
-        measure.bench_loop(str(tmp_path), VDD)
-    (tmp_path / "loop_read_values.txt").write_text("sum_cm_read_v 0.40\n")
+    path = tmp_path / "loop_read_values.txt"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(str(tmp_path), VDD)
 
