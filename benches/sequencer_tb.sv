@@ -501,7 +501,8 @@ module sequencer_tb;
             @(negedge clk);
     endtask
 
-    task automatic burst(input bit writing, input bit fast);
+    // one-tick request
+    task automatic request(input bit writing, input bit fast);
         @(negedge clk);
         speed = fast;
         write = writing;
@@ -509,6 +510,10 @@ module sequencer_tb;
         @(negedge clk);
         write = 1'b0;
         read  = 1'b0;
+    endtask
+
+    task automatic burst(input bit writing, input bit fast);
+        request(writing, fast);
         wait_idle();
     endtask
 
@@ -576,11 +581,7 @@ module sequencer_tb;
         // slow line, a write raised in the write, then a read raised in
         // the write and held to the end
         random_levels();
-        @(negedge clk);
-        speed = 1'b0;
-        write = 1'b1;
-        @(negedge clk);
-        write = 1'b0;
+        request(1'b1, 1'b0);
         ticks(40);
         write = 1'b1;
         @(negedge clk);
@@ -593,11 +594,7 @@ module sequencer_tb;
         wait_idle();
 
         // fast read of the slow line, with requests in the burst
-        @(negedge clk);
-        speed = 1'b1;
-        read  = 1'b1;
-        @(negedge clk);
-        read = 1'b0;
+        request(1'b0, 1'b1);
         wait_for(1'b1, 3, 2);
         write = 1'b1;
         @(negedge clk);
@@ -640,11 +637,7 @@ module sequencer_tb;
 
         // reset in a fast write before fb opens, then the line read back
         random_levels();
-        @(negedge clk);
-        speed = 1'b1;
-        write = 1'b1;
-        @(negedge clk);
-        write = 1'b0;
+        request(1'b1, 1'b1);
         wait_for(1'b0, 9, 3);
         reset_for(3);
         ticks(3);
@@ -652,63 +645,39 @@ module sequencer_tb;
 
         // reset in a slow write while fb is open
         random_levels();
-        @(negedge clk);
-        speed = 1'b0;
-        write = 1'b1;
-        @(negedge clk);
-        write = 1'b0;
+        request(1'b1, 1'b0);
         wait_for(1'b0, 4, 6);
         reset_for(5);
         ticks(2);
         burst(1'b0, 1'b0);
 
         // reset in a slow read with the cell joined, then a whole read
-        @(negedge clk);
-        speed = 1'b0;
-        read  = 1'b1;
-        @(negedge clk);
-        read = 1'b0;
+        request(1'b0, 1'b0);
         wait_for(1'b1, 6, 2);
         reset_for(8);
         burst(1'b0, 1'b0);
 
         // reset in a fast read lead-in
-        @(negedge clk);
-        speed = 1'b1;
-        read  = 1'b1;
-        @(negedge clk);
-        read = 1'b0;
+        request(1'b0, 1'b1);
         reset_for(2);
         ticks(2);
 
         // reset in a slow read's lead-in with sout closed, then a whole read
-        @(negedge clk);
-        speed = 1'b0;
-        read  = 1'b1;
-        @(negedge clk);
-        read = 1'b0;
+        request(1'b0, 1'b0);
         wait_lead(2);
         reset_for(1);
         ticks(2);
         burst(1'b0, 1'b0);
 
         // reset in a fast read's tail
-        @(negedge clk);
-        speed = 1'b1;
-        read  = 1'b1;
-        @(negedge clk);
-        read = 1'b0;
+        request(1'b0, 1'b1);
         wait_tail();
         reset_for(1);
         ticks(2);
 
         // speed moved within a fast write, then the line read fast
         random_levels();
-        @(negedge clk);
-        speed = 1'b1;
-        write = 1'b1;
-        @(negedge clk);
-        write = 1'b0;
+        request(1'b1, 1'b1);
         wait_for(1'b0, 4, 1);
         speed = 1'b0;
         wait_for(1'b0, 12, 0);
@@ -730,11 +699,7 @@ module sequencer_tb;
 
         // fast write with a slow read held through it
         random_levels();
-        @(negedge clk);
-        speed = 1'b1;
-        write = 1'b1;
-        @(negedge clk);
-        write = 1'b0;
+        request(1'b1, 1'b1);
         wait_for(1'b0, 8, 0);
         speed = 1'b0;
         read  = 1'b1;
@@ -745,11 +710,7 @@ module sequencer_tb;
 
         // reset under a tick in a fast write, with a slow read held through it
         random_levels();
-        @(negedge clk);
-        speed = 1'b1;
-        write = 1'b1;
-        @(negedge clk);
-        write = 1'b0;
+        request(1'b1, 1'b1);
         wait_for(1'b0, 5, 2);
         speed = 1'b0;
         read  = 1'b1;
