@@ -476,7 +476,7 @@ def end_half():
     spec = [("pmos", 57, 0.2, 12, "sinp", "inp"), ("nmos", 38, 0.45, 8, "sinn", "inp"),
             ("pmos", 27, 0.2, 4, "soutp", "outp"), ("nmos", 18, 0.45, 4, "soutn", "outp"),
             ("pmos", 2, 0.13, 1, "fbp", "outp"), ("nmos", 4, 0.13, 2, "fbn", "outp")]
-    x = -END_WIDTH + 1.5
+    x = SWITCH_START
     gates, spans, taps = {}, {"inp": [], "outp": []}, []
     for kind, w, l, ng, gate, net in spec:
         keep = {k: (0.0, 0.7) if k % 2 else (1.3, 2.0) for k in range(ng + 1)} if gate.startswith("fb") else None
@@ -511,17 +511,28 @@ def end_half():
     return cell, gates, spans, taps
 
 
-END_WIDTH = 44.0
+END_WIDTH = 56.0
+SWITCH_START = -42.5              # first input switch; the driver strip reaches further
 RAIL_COLUMN = {"vss": -END_WIDTH - 0.6, "vdd": -END_WIDTH - 1.4}
 END_STAGES = [
-    ("i1", 0.13, 1.0, 2.0, 1, "inv"), ("i2", 0.13, 7.0, 14.0, 4, "inv"), ("i3", 0.13, 5.0, 10.0, 4, "inv"),
+    ("i1", 0.5, 0.3, 0.6, 1, "inv"), ("i2", 0.5, 0.3, 0.6, 1, "inv"), ("i3", 0.5, 0.3, 0.6, 1, "inv"),
+    ("i4", 0.55, 0.6, 1.2, 1, "inv"), ("i6", 0.13, 1.5, 3.0, 1, "nand_b"), ("i5", 0.13, 1.5, 3.0, 1, "nand_a"),
+    ("i7", 0.13, 7.0, 14.0, 4, "inv"), ("i8", 0.13, 1.0, 2.0, 1, "inv"), ("i9", 0.13, 5.0, 10.0, 4, "inv"),
     ("o1", 0.5, 0.3, 0.6, 1, "inv"), ("o2", 0.5, 0.3, 0.6, 1, "inv"), ("o3", 0.5, 0.3, 0.6, 1, "inv"),
-    ("o4", 0.55, 0.6, 1.2, 1, "inv"), ("o5", 0.13, 1.5, 3.0, 1, "inv"), ("o6", 0.13, 6.0, 12.0, 4, "inv"),
-    ("o7", 0.13, 3.0, 6.0, 2, "inv"),
+    ("o4", 0.55, 0.6, 1.2, 1, "inv"), ("o6", 0.13, 1.5, 3.0, 1, "nand_b"), ("o5", 0.13, 1.5, 3.0, 1, "nand_a"),
+    ("o7", 0.13, 6.0, 12.0, 4, "inv"), ("o8", 0.13, 1.0, 2.0, 1, "inv"), ("o9", 0.13, 3.0, 6.0, 2, "inv"),
     ("f1", 0.65, 0.3, 0.6, 1, "inv"), ("f2", 0.65, 0.3, 0.6, 1, "inv"), ("f3", 0.65, 0.3, 0.6, 1, "inv"),
     ("f4", 0.65, 0.3, 0.6, 1, "inv"), ("f5", 0.65, 0.3, 0.6, 1, "inv"), ("f6", 0.65, 0.3, 0.6, 1, "inv"),
     ("f8", 0.13, 1.0, 1.0, 1, "nand_b"), ("f7", 0.13, 1.0, 1.0, 1, "nand_a"),
     ("f9", 0.13, 1.0, 2.0, 1, "inv"), ("f10", 0.13, 0.5, 1.0, 1, "inv"), ("f11", 0.13, 0.5, 1.0, 1, "inv")]
+
+# Stage names of each driver: delay chain, NAND of the pin and the delayed
+# pin (a on the pin, b on the chain), the NMOS gate driver, and the inverter
+# and driver of the PMOS gate
+DRIVERS = {
+    "sin":  (["i1", "i2", "i3", "i4"], "i5", "i6", "i7", "i8", "i9"),
+    "sout": (["o1", "o2", "o3", "o4"], "o5", "o6", "o7", "o8", "o9"),
+    "fb":   (["f1", "f2", "f3", "f4", "f5", "f6"], "f7", "f8", "f9", "f10", "f11")}
 
 
 def end_block(top):
@@ -530,27 +541,26 @@ def end_block(top):
     cell.add(gdstk.Reference(half))
     cell.add(gdstk.Reference(half, x_reflection=True))
     strip = Strip(cell, -END_WIDTH + 1.5, -6.0, END_STAGES, 5, 3.5, 1.75)
-    for source, target in (("i1", "i2"), ("o1", "o2"), ("o2", "o3"), ("o3", "o4"), ("o4", "o5"),
-                           ("f1", "f2"), ("f2", "f3"), ("f3", "f4"), ("f4", "f5"), ("f5", "f6"),
-                           ("f6", "f8"), ("f7", "f9"), ("f10", "f11"), ("o5", "o6")):
-        strip.jog(source, target)
-    strip.strap(1, "f7", ["f8"], "out")
-    strip.strap(1, "f7", ["f10"])
-    strip.strap(3, "o4", ["o7"])
-    pins = {}
-    for net, stage in (("sin", "i1"), ("sout", "o1"), ("fb", "f1")):
-        pins[net] = strip.landing(stage, top)
-    rect(cell, METAL[2], pins["sin"] - 0.15, strip.track[4] - 0.15, strip.stage["i3"]["in"] + 0.15, strip.track[4] + 0.15)
-    for x in (pins["sin"], strip.stage["i3"]["in"]):
-        square(cell, VIA[1], x, strip.track[4], VIA_SIZE)
-    rect(cell, METAL[2], pins["fb"] - 0.15, strip.track[4] - 0.15, strip.stage["f7"]["in"] + 0.15, strip.track[4] + 0.15)
-    for x in (pins["fb"], strip.stage["f7"]["in"]):
-        square(cell, VIA[1], x, strip.track[4], VIA_SIZE)
+    pins, columns = {}, {}
+    for pin, (chain, nand_a, nand_b, nmos_driver, inverter, pmos_driver) in DRIVERS.items():
+        for source, target in zip(chain, chain[1:] + [nand_b]):
+            strip.jog(source, target)
+        strip.jog(nand_a, nmos_driver)
+        strip.jog(inverter, pmos_driver)
+        strip.strap(1, nand_a, [nand_b], "out")
+        strip.strap(1, nand_a, [inverter])
+
+        # pin to the delay chain and to the NAND
+        pins[pin] = strip.landing(chain[0], top)
+        target = strip.stage[nand_a]["in"]
+        rect(cell, METAL[2], pins[pin] - 0.15, strip.track[4] - 0.15, target + 0.15, strip.track[4] + 0.15)
+        for x in (pins[pin], target):
+            square(cell, VIA[1], x, strip.track[4], VIA_SIZE)
+        columns[pin + "n"] = strip.stage[nmos_driver]["out"]
+        columns[pin + "p"] = strip.stage[pmos_driver]["out"]
 
     # driver outputs straight up and down to the gate lines of both halves
-    columns = {}
-    for net, stage in (("sinn", "i2"), ("sinp", "i3"), ("soutn", "o6"), ("soutp", "o7"), ("fbn", "f9"), ("fbp", "f11")):
-        x = strip.stage[stage]["out"]
+    for net, x in columns.items():
         via(cell, x, strip.track[0], 1, 3, bare=True)
         if x > min(taps):
             crossing(cell, x, -GATE_LINE[net], GATE_LINE[net])
@@ -559,7 +569,6 @@ def end_block(top):
         for y in (GATE_LINE[net], -GATE_LINE[net]):
             hwire(cell, 2, x, gates[net], y)
             via(cell, x, y, 2, 3)
-        columns[net] = x
 
     # supplies joined at the far end
     vwire(cell, 3, RAIL_COLUMN["vss"], -VSS_ROW, CELL_VSS, 0.5)
@@ -609,13 +618,13 @@ row.add(gdstk.Reference(end))
 
 # buses along the row, both halves
 length = 16 * PITCH
-crossings = [columns["fbn"], columns["fbp"]] + [k * PITCH + x for k in range(16) for x in COLUMN.values()]
+crossings = [x for x in columns.values() if x > min(taps)] + [k * PITCH + x for k in range(16) for x in COLUMN.values()]
 windows = [(x, SUM) for x in taps] + [(k * PITCH + SUM_TAP, TAP) for k in range(16)]
 band = shield(min(taps) - 0.9, length + 0.2, crossings, windows)
 row.add(*band, *[shape.copy().mirror((0, 0), (1, 0)) for shape in band])
 for side, sign in (("p", 1), ("n", -1)):
     hwire(row, 4, min(taps), length - 0.5, sign * SUM, SUM_WIDTH)
-    hwire(row, 2, -END_WIDTH + 1.0, length - 0.5, sign * BITLINE)
+    hwire(row, 2, SWITCH_START - 0.5, length - 0.5, sign * BITLINE)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VSS_ROW, RAIL)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VDD_ROW, RAIL)
     label(row, 4, f"sum{side}", length - 1.0, sign * SUM)
@@ -628,7 +637,7 @@ for net, x in pins.items():
 label(row, 3, "fbn", columns["fbn"], 0.0)
 
 # ports of the switches and the probed plates of cell 0
-first = -END_WIDTH + 1.6
+first = SWITCH_START + 0.1
 label(row, 2, "inp", first, 14.5)
 label(row, 2, "inn", first, -14.5)
 label(row, 2, "outp", sum(spans["outp"][:2]) / 2, LOCAL)

@@ -95,15 +95,29 @@ XMfbpp  sump  fbp   outp  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1        ; co
 XMfbnn  sumn  fbn   outn  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2
 XMfbnp  sumn  fbp   outn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
-* input driver
-XMi1n   sinb  sin   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
-XMi1p   sinb  sin   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
-XMi2n   sinn  sinb  vss   vss   sg13_lv_nmos  w=7u     l=0.13u  ng=4        ; edge kept with the wider input switches
-XMi2p   sinn  sinb  vdd   vdd   sg13_lv_pmos  w=14u    l=0.13u  ng=4
-XMi3n   sinp  sin   vss   vss   sg13_lv_nmos  w=5u     l=0.13u  ng=4
-XMi3p   sinp  sin   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=4
+* input close delay, two units
+XMi1n   i1    sin   vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
+XMi1p   i1    sin   vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.5u   ng=1
+XMi2n   i2    i1    vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
+XMi2p   i2    i1    vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.5u   ng=1
+XMi3n   i3    i2    vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
+XMi3p   i3    i2    vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.5u   ng=1
+XMi4n   i4    i3    vss   vss   sg13_lv_nmos  w=0.6u   l=0.55u  ng=1
+XMi4p   i4    i3    vdd   vdd   sg13_lv_pmos  w=1.2u   l=0.55u  ng=1
 
-* output delay, two units
+* input driver, opens at once and closes after the delay
+XMi5n   ix    sin   is    vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
+XMi6n   is    i4    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
+XMi5p   ix    sin   vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
+XMi6p   ix    i4    vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
+XMi7n   sinn  ix    vss   vss   sg13_lv_nmos  w=7u     l=0.13u  ng=4        ; edge kept with the wider input switches
+XMi7p   sinn  ix    vdd   vdd   sg13_lv_pmos  w=14u    l=0.13u  ng=4
+XMi8n   ixb   ix    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XMi8p   ixb   ix    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XMi9n   sinp  ixb   vss   vss   sg13_lv_nmos  w=5u     l=0.13u  ng=4
+XMi9p   sinp  ixb   vdd   vdd   sg13_lv_pmos  w=10u    l=0.13u  ng=4
+
+* output close delay, two units
 XMo1n   o1    sout  vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
 XMo1p   o1    sout  vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.5u   ng=1
 XMo2n   o2    o1    vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
@@ -113,13 +127,17 @@ XMo3p   o3    o2    vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.5u   ng=1
 XMo4n   o4    o3    vss   vss   sg13_lv_nmos  w=0.6u   l=0.55u  ng=1
 XMo4p   o4    o3    vdd   vdd   sg13_lv_pmos  w=1.2u   l=0.55u  ng=1
 
-* output driver
-XMo5n   o4b   o4    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
-XMo5p   o4b   o4    vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
-XMo6n   soutn o4b   vss   vss   sg13_lv_nmos  w=6u     l=0.13u  ng=4
-XMo6p   soutn o4b   vdd   vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4
-XMo7n   soutp o4    vss   vss   sg13_lv_nmos  w=3u     l=0.13u  ng=2
-XMo7p   soutp o4    vdd   vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2
+* output driver, opens at once and closes after the delay
+XMo5n   ox    sout  os    vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
+XMo6n   os    o4    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1
+XMo5p   ox    sout  vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
+XMo6p   ox    o4    vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
+XMo7n   soutn ox    vss   vss   sg13_lv_nmos  w=6u     l=0.13u  ng=4
+XMo7p   soutn ox    vdd   vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4
+XMo8n   oxb   ox    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XMo8p   oxb   ox    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XMo9n   soutp oxb   vss   vss   sg13_lv_nmos  w=3u     l=0.13u  ng=2
+XMo9p   soutp oxb   vdd   vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2
 
 * feedback close delay, three units
 XMf1n   f1    fb    vss   vss   sg13_lv_nmos  w=0.3u   l=0.65u  ng=1
