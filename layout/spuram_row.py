@@ -478,22 +478,30 @@ def end_half():
             ("pmos", 2, 0.13, 1, "fbp", "outp"), ("nmos", 4, 0.13, 2, "fbn", "outp")]
     x = SWITCH_START
     gates, spans, taps = {}, {"inp": [], "outp": []}, []
-    for kind, w, l, ng, gate, net in spec:
-        keep = {k: (0.0, 0.7) if k % 2 else (1.3, 2.0) for k in range(ng + 1)} if gate.startswith("fb") else None
+    for kind, w, l, ng, gate, net in spec + DUMMIES:
+        if net == "sum":
+            x = DUMMY_X[gate]
+        keep = None
+        if gate.startswith("fb"):
+            keep = {k: (0.0, 0.7) if k % 2 or net == "sum" else (1.3, 2.0) for k in range(ng + 1)}
         mos = Mos(cell, kind, w, l, ng, x, BAND, keep)
         inner = SUM if gate.startswith("fb") else BITLINE
-        outer = 14.5 if net == "inp" else LOCAL
+        outer = {"inp": 14.5, "outp": LOCAL, "sum": SUM}[net]
         for k in range(ng + 1):
-            mos.tap(cell, k, outer if k % 2 == 0 else inner)
-            if inner == SUM and k % 2:
+            level = outer if k % 2 == 0 else inner
+            mos.tap(cell, k, level)
+            if level == SUM and (net != "sum" or k == ng // 2):
                 via(cell, mos.strips[k], SUM, 2, 4)
                 taps.append(mos.strips[k])
-        spans[net] += [mos.strips[0], mos.strips[-1]]
+        if net == "sum":
+            hwire(cell, 2, mos.strips[0], mos.strips[-1], SUM)
+        if net != "sum":
+            spans[net] += [mos.strips[0], mos.strips[-1]]
         gx, gy = mos.gate_bar(cell)
         vwire(cell, 1, gx, gy, GATE_LINE[gate], PAD)
         square(cell, VIA[1], gx, GATE_LINE[gate], VIA_SIZE)
         square(cell, METAL[1], gx, GATE_LINE[gate], PAD)
-        gates[gate] = gx
+        gates.setdefault(gate, []).append(gx)
         if kind == "pmos":
             rect(cell, NWELL, x - 0.31, BAND - 0.31, x + mos.width + 0.31, VDD_ROW)
         else:
@@ -514,6 +522,22 @@ def end_half():
 END_WIDTH = 56.0
 SWITCH_START = -42.5              # first input switch; the driver strip reaches further
 RAIL_COLUMN = {"vss": -END_WIDTH - 0.6, "vdd": -END_WIDTH - 1.4}
+# Copies of the feedback switch with both ends on the summing node, driven
+# by the opposite fb line, take back the switch's channel charge when fb
+# opens. Without them that charge settles through the select and input
+# switches after bot has opened, and a share that depends on the level stays
+# in the written cell.
+DUMMIES = [("nmos", 4, 0.13, 2, "fbp", "sum"), ("pmos", 2, 0.13, 1, "fbn", "sum")]
+DUMMY_X = {"fbp": -4.0, "fbn": -1.45}
+
+# The neutralising line's length sets its capacitance to the opposite
+# summing node, 0.93 fF with its route. It cancels the read's gain term on
+# the extracted row, and is set between the DC pattern, which needs more,
+# and the loss per read, which needs less.
+NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
+NEUTRAL_LENGTH = 5.4
+NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band
+NEUTRAL_LINE = SUM - 0.5          # Metal4 beside the summing line, 0.3 um apart
 END_STAGES = [
     ("i1", 0.5, 0.3, 0.6, 1, "inv"), ("i2", 0.5, 0.3, 0.6, 1, "inv"), ("i3", 0.5, 0.3, 0.6, 1, "inv"),
     ("i4", 0.55, 0.6, 1.2, 1, "inv"), ("i6", 0.13, 1.5, 3.0, 1, "nand_b"), ("i5", 0.13, 1.5, 3.0, 1, "nand_a"),
@@ -567,8 +591,20 @@ def end_block(top):
         else:
             vwire(cell, 3, x, -GATE_LINE[net], GATE_LINE[net])
         for y in (GATE_LINE[net], -GATE_LINE[net]):
-            hwire(cell, 2, x, gates[net], y)
+            hwire(cell, 2, min([x] + gates[net]), max([x] + gates[net]), y)
             via(cell, x, y, 2, 3)
+
+    # neutralising lines, each output crossed to a Metal4 line beside the
+    # opposite summing line
+    for net, sign in (("outp", 1), ("outn", -1)):
+        x = NEUTRAL_COLUMN[net]
+        hwire(cell, 2, max(spans["outp"]), max(NEUTRAL_COLUMN.values()), sign * LOCAL)
+        vwire(cell, 2, x, sign * LOCAL, sign * (SUM - HOP))
+        via(cell, x, sign * (SUM - HOP), 2, 3)
+        vwire(cell, 3, x, sign * (SUM - HOP), -sign * NEUTRAL_TURN)
+        via(cell, x, -sign * NEUTRAL_TURN, 3, 4)
+        vwire(cell, 4, x, -sign * NEUTRAL_TURN, -sign * NEUTRAL_LINE, SUM_WIDTH)
+        hwire(cell, 4, x, x + NEUTRAL_LENGTH, -sign * NEUTRAL_LINE, SUM_WIDTH)
 
     # supplies joined at the far end
     vwire(cell, 3, RAIL_COLUMN["vss"], -VSS_ROW, CELL_VSS, 0.5)
@@ -594,6 +630,8 @@ for kind, w, l, ng in [("nmos", 4.5, 0.3, 2), ("nmos", 9.5, 0.45, 2), ("pmos", 1
     device(kind, w, l, ng)
 for kind, w, l, ng in [("pmos", 57, 0.2, 12), ("nmos", 38, 0.45, 8), ("pmos", 27, 0.2, 4),
                        ("nmos", 18, 0.45, 4), ("pmos", 2, 0.13, 1), ("nmos", 4, 0.13, 2)]:
+    device(kind, w, l, ng)
+for kind, w, l, ng, _, _ in DUMMIES:
     device(kind, w, l, ng)
 for stages in (END_STAGES, CELL_STAGES):
     for _, l, wn, wp, ng, _ in stages:

@@ -95,6 +95,16 @@ XMfbpp  sump  fbp   outp  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1        ; co
 XMfbnn  sumn  fbn   outn  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2
 XMfbnp  sumn  fbp   outn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
+* feedback switch copies, both ends on the summing node, on the opposite fb line
+XMfdpn  sump  fbp   sump  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2        ; XMfbpn's size, takes back its channel charge as fb opens
+XMfdpp  sump  fbn   sump  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1        ; XMfbpp's size
+XMfdnn  sumn  fbp   sumn  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2
+XMfdnp  sumn  fbn   sumn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+
+* The neutralising capacitance is drawn wire only: each output runs a
+* Metal4 line of 5.4 um beside the opposite summing line, 0.93 fF in the
+* extraction. It has no device, so schematic benches leave it out.
+
 * input close delay, two units
 XMi1n   i1    sin   vss   vss   sg13_lv_nmos  w=0.3u   l=0.5u   ng=1
 XMi1p   i1    sin   vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.5u   ng=1
