@@ -495,7 +495,7 @@ def end_half():
                 taps.append(mos.strips[k])
         if net == "sum":
             hwire(cell, 2, mos.strips[0], mos.strips[-1], SUM)
-        if net != "sum":
+        else:
             spans[net] += [mos.strips[0], mos.strips[-1]]
         gx, gy = mos.gate_bar(cell)
         vwire(cell, 1, gx, gy, GATE_LINE[gate], PAD)
@@ -524,9 +524,8 @@ SWITCH_START = -42.5              # first input switch; the driver strip reaches
 RAIL_COLUMN = {"vss": -END_WIDTH - 0.6, "vdd": -END_WIDTH - 1.4}
 # Copies of the feedback switch with both ends on the summing node, driven
 # by the opposite fb line, take back the switch's channel charge when fb
-# opens. Without them that charge settles through the select and input
-# switches after bot has opened, and a share that depends on the level stays
-# in the written cell.
+# opens. Without them a share of that charge that depends on the level stays
+# in the written cell when bot opens.
 DUMMIES = [("nmos", 4, 0.13, 2, "fbp", "sum"), ("pmos", 2, 0.13, 1, "fbn", "sum")]
 DUMMY_X = {"fbp": -4.0, "fbn": -1.45}
 
