@@ -161,6 +161,16 @@ extracted row after the change.
      - -0.050
      - -0.072
      - +/-0.1
+   * - One cell at +375 mV, read-back error (mV)
+     - 0.29
+     - 0.15
+     - 0.03
+     - 1.5
+   * - Line at 10 MS/s, RMS error (% FS)
+     - 0.070
+     - 0.061
+     - 0.080
+     - 0.4
    * - Break-before-make, sout open to sin closing (ns)
      - 0.60
      - 0.68
@@ -180,8 +190,8 @@ reset, which raises sin and lowers sout together, closed the input switch
 after it. The feedback, bottom-plate and select drivers are unchanged, and
 their steps stay at 0.39 to 0.55 ns.
 
-Figures: pattern and reread from signoff sim of each bench at each corner,
-extracted row. The composition runs of section 3 are the pattern and
+Figures: pattern, reread, single_high and line_fast from signoff sim of
+each bench at each corner, extracted row. The composition runs of section 3 are the pattern and
 reread decks of those signoff sim runs, run again by ngspice with the
 extracted netlist edited or with the row's extraction of another stage
 swapped in, and the schematic ones from signoff sim --schematic; all are
