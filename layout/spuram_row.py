@@ -530,11 +530,11 @@ DUMMIES = [("nmos", 4, 0.13, 2, "fbp", "sum"), ("pmos", 2, 0.13, 1, "fbn", "sum"
 DUMMY_X = {"fbp": -4.0, "fbn": -1.45}
 
 # The neutralising line's length sets its capacitance to the opposite
-# summing node, 0.93 fF with its route. It cancels the read's gain term on
+# summing node, 1.00 fF with its route. It cancels the read's gain term on
 # the extracted row, and is set between the DC pattern, which needs more,
 # and the loss per read, which needs less.
 NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
-NEUTRAL_LENGTH = 5.4
+NEUTRAL_LENGTH = 5.8
 NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band
 NEUTRAL_LINE = SUM - 0.5          # Metal4 beside the summing line, 0.3 um apart
 END_STAGES = [
@@ -573,8 +573,12 @@ def end_block(top):
         strip.strap(1, nand_a, [nand_b], "out")
         strip.strap(1, nand_a, [inverter])
 
-        # pin to the delay chain and to the NAND
+        # pin to the delay chain and to the NAND, with a mirrored stub
+        # The pin's column crosses the p half's output and bit line, and its
+        # edge at the end of a read comes before bot opens. The stub gives the
+        # n half the same coupling, so the kick is common mode.
         pins[pin] = strip.landing(chain[0], top)
+        vwire(cell, 3, pins[pin], -top, strip.track[0])
         target = strip.stage[nand_a]["in"]
         rect(cell, METAL[2], pins[pin] - 0.15, strip.track[4] - 0.15, target + 0.15, strip.track[4] + 0.15)
         for x in (pins[pin], target):

@@ -115,7 +115,14 @@ which needs less. Over the three corners the pattern bounds it from about
 5.0 um and the loss per read to about 5.7 um. 5.4 um leaves 0.037 % to the
 pattern's limit and 0.028 % to the loss per read's. The write's share
 spreads over the corners, so a line that takes the pattern toward zero takes
-the loss per read past its limit at ff_hot. The summing node gains 1.1 fF of
+the loss per read past its limit at ff_hot.
+
+Once the control pins' stubs took the read's offset out of the loss per
+read (note 28), the line was lengthened to 5.8 um, 1.00 fF to the
+opposite summing node. The pattern then gave -0.106, -0.029 and -0.051 %
+and the loss per read -0.035, -0.055 and -0.070 % at tt, ss_cold and
+ff_hot, which leaves 0.044 % to the pattern's limit and 0.030 % to the
+loss per read's. The summing node gains 1.1 fF of
 wire to switching nets and 0.7 fF to vss. The copies' gates, which are on
 during a read, add about 14 fF, a few percent of the node's capacitance, by
 hand from the kit's oxide capacitance.
