@@ -10,7 +10,7 @@ A read holds the charge of each summing node from fb opening to the read
 instant, so a net coupled to it by Cx that moves by dVx in that time moves
 the result by -Cx dVx / C. With the bit line precharged, the own bit line
 and the own output both move by the read value, and their coupling is one
-gain term. Each output now runs a Metal4 line of 5.4 um beside the opposite
+gain term. Each output now runs a Metal4 line of 5.8 um beside the opposite
 summing line, 0.3 um from it over the vss band. Because the two outputs move
 by opposite values, its capacitance to the opposite summing node cancels the
 own side's coupling. The line crosses the axis on Metal3 between the
@@ -59,7 +59,7 @@ nets in the extraction, before and after. sumn is its mirror image within
      - 0.15
    * - Opposite output
      - 0
-     - 0.93
+     - 0.93 (1.00 with the 5.8 um line)
    * - Other nets, fb lines included
      - 0.08
      - 0.16
@@ -137,7 +137,8 @@ against -0.176 %, half-size copies).
 ---------
 
 The following table gives the rows that the change bears on, on the
-extracted row after the change.
+extracted row after the change, with the 5.4 um line and before the pins'
+stubs of note 28. The datasheet gives the figures of the final row.
 
 .. list-table::
    :header-rows: 1
