@@ -14,10 +14,12 @@ a second reading of the plan added two cases (D1 and D2). The first store
 was reviewed once it ran at every locked corner (V1 to V3), and the repairs
 were reviewed once more before they were made (W1 to W5). The sequencer's
 self-checking bench found two more cases in the logic and the row (S1 and
-S2). Each finding is
-listed below with its failing case, severity, fix and the test or run that
-covers it. Status gives the state of that cover in the current tree, from
-the runs named in section 2 of the datasheet.
+S2). The specified store, with every locked row met on the extracted row,
+was reviewed once more (X1 to X12), and so was the plan changed after it
+(Y1 to Y5). Each finding is listed below with its failing case, severity,
+fix and the test or run that covers it. Status gives the state of that
+cover in the current tree, from the runs named in section 11 of the
+datasheet. A cover marked open belongs to later work on the store.
 
 .. list-table::
    :header-rows: 1
@@ -118,11 +120,9 @@ the runs named in section 2 of the datasheet.
      - blocks rows 1, 2
      - PMOS cascodes on the input pair's drains. Read-loop DC gain of at
        least 60 dB at every corner and mode.
-     - loop prints the read gain and the summing nodes' common mode, 65.8
-       dB or more at tt and ss_cold, 57.2 dB at ff_hot with the extracted
-       row (60.1 dB schematic), open; reread, 0.094 % per read at most,
-       met; pattern's straight-line fit, -0.85 % against 0.15 %, open,
-       from the summing node's coupling in the drawn row (doc/notes).
+     - loop prints the read gain at a read's operating point and the
+       summing nodes' common mode (note 27); reread; the pattern's
+       straight-line fit. Read gain at its plateau 61.3 dB or more at every corner and mode, loss per read within 0.070 %, pattern gain error -0.106 % at worst, all met (the .ci/run of section 11 of the datasheet).
    * - V2
      - pedestal_late wrote 0 V into a symmetric circuit, so its figure was
        zero whatever the order of bot and sel, and a late sel pin released
@@ -190,17 +190,163 @@ the runs named in section 2 of the datasheet.
        (100 ns), so the residue of the write's reset reached the first
        read-back.
      - costs rows 1, 2 in mixed use
-     - A slow read that follows a fast write has a lead-in of two
-       positions.
-     - sequencer bench, which runs that case; met (note 22).
+     - Every read burst now has a lead-in of three positions in its own
+       speed, two of them reset with sout closed, which also covers this
+       case.
+     - sequencer bench, which runs that case; met (notes 22 and 26).
    * - S2
-     - Reset asserted during a read closes the input switch at once, while
-       the output switch opens two driver delays after sout falls, so the
-       source and the OTA output are joined through the bit line for well
-       under 1 ns.
+     - Reset asserted during a read closed the input switch at once, while
+       the output switch opened two driver delays after sout fell, so the
+       source and the OTA output were joined through the bit line for
+       about 1 ns.
      - costs nothing in normal use
-     - None. Reset aborts the burst and discards the line being read, and
-       the overlap is shorter than the OTA's settling.
-     - Not simulated on transistors. The sequencer bench leaves the check
-       that sin and sout switch apart out of a tick that holds a reset
-       (note 22).
+     - The row's input and output drivers break before make: each opens
+       its switch at once and closes it only after a delay longer than the
+       other's opening (note 24).
+     - row_switch in signoff/spuram_row.toml, both orders with 0.1 ns of
+       pin skew against them, gap above zero at every corner: 0.66, 0.78 and 0.64 ns at tt, ss_cold and ff_hot, met (the .ci/run of section 11 of the datasheet). The
+       row before the change gave -1.26 ns at tt.
+   * - X1
+     - Every read carried the previous read's value and a fixed share of
+       its own: a fit of the line benches' errors gave a gain term of
+       -0.21 to -0.41 % and a term of -0.26 to -0.31 % of the bit line's
+       step, with 0.01 to 0.08 mV left over. The bit line floated between
+       reads, and about 0.6 fF per side from each of the output and the
+       bit line reached the summing node.
+     - blocks the error margin and random access
+     - The output precharges the bit line through sout in every reset
+       position, so a read no longer carries the previous one, and
+       cross-coupled parasitics of the same kind cancel the gain term
+       that is left (notes 24 and 27).
+     - levels (history term within 0.02 %, RMS error within 0.1 % FS),
+       pattern (gain error within 0.15 %), line_fast and line_slow, at
+       every corner. History term -0.002, -0.003 and +0.001 %, first read of the levels 0.035, 0.010 and 0.017 % FS, pattern gain error -0.106, -0.029 and -0.051 % at tt, ss_cold and ff_hot, all met (the .ci/run of section 11 of the datasheet).
+   * - X2
+     - The 2.5 MS/s error was mostly X1's history term, because the tone
+       at 0.44 of that rate nearly alternates. The sequencer's power came
+       from the flow with a toggle rate of 0.1 on every input and the
+       clock running, which put the slow mode over its 0.4 mW.
+     - costs rows 2 and 7
+     - X1's fix for the error. The sequencer's power per mode from the
+       activity of real bursts, its flops on a clock gated to one edge in
+       four in slow mode.
+     - line_slow for the error, 0.053, 0.055 and 0.063 % FS at 2.5 MS/s against 0.058, 0.052 and 0.059 % FS at 10 MS/s, met. The power per mode is open, with
+       the low-power work that carries it.
+   * - X3
+     - The loop bench's read configuration took its summing nodes from the
+       transient start, 0.38 V with the extracted row against a reset
+       level of 0.45 V, and its gain at 1 kHz, where leakage into the
+       idle cells still lowers the feedback factor.
+     - misreports an own row
+     - The summing nodes' common mode is pulled to the outputs' during
+       the transient start and released before the operating point, and
+       the read-loop gain is taken at its plateau above the leakage corner
+       (note 27).
+     - loop, read_loop_gain at every corner and mode. 61.3 and 62.4 dB at ff_hot in slow and fast mode, 66.7 dB or more at tt and ss_cold, met (the .ci/run of section 11 of the datasheet).
+   * - X4
+     - Reset cleared the held speed, a speed change inside a burst reached
+       the bias at once, and reset was released asynchronously.
+     - blocks correct operation
+     - Reset values that keep the lead-in rule, the bias's speed from the
+       sequencer's held value, and a two-flop synchroniser.
+     - Open, with the bursts by address that carry it.
+   * - X5
+     - row_track drives only the cell next to the switch end, and the far
+       cell's bit and summing lines add resistance that a C-only
+       extraction leaves out.
+     - costs row 1 at ss_cold
+     - Bench the farthest cell too and keep the lines' resistance under a
+       twentieth of the switch resistance in the same path.
+     - Open, with the work on the drawn row's hidden terms.
+   * - X6
+     - The bottom-plate switches keep contacts over part of the
+       summing-node strip only, about 13 ohm that the extraction cannot
+       see.
+     - costs margin
+     - Full contacts on the bottom-plate switches.
+     - Open, with the work on the drawn row's hidden terms.
+   * - X7
+     - The slow mode's noise estimate started at 100 kHz, which holds for
+       a write and read within about 2 us, while slow mode reads a cell up
+       to 6.6 us after it was written.
+     - costs row 2's honesty
+     - Each mode's .noise integrates from 1/(2 pi T), T its write-to-read
+       span (about 96 kHz fast, 24 kHz slow).
+     - line_slow. The slow mode's estimate is 0.33 to 0.44 mV, and line_slow 0.053 to 0.063 % FS, met.
+   * - X8
+     - The OTA's load comment gave 1.6 times the CMFB diode where the
+       ratio is 0.75, and note 16 gave an 18.4 um CMFB cascode where the
+       netlist has 40 um.
+     - costs review
+     - Comment and note corrected.
+     - Reading; done.
+   * - X9
+     - The flow's skew bound constrained only the late edge, inside one
+       analysis where the derate cancels, with the lines loaded by 5 fF.
+     - costs margin
+     - Bound both edges, late against early with the derate, lines loaded
+       with their wires, register-to-register slack reported apart.
+     - Open, with the sequencer's flow work.
+   * - X10
+     - The model's read gain error absorbed 1/T, its three read terms came
+       from three reads with no residue, and the agreement row compared
+       two RMS totals.
+     - costs the model's use
+     - A model that reads like equation (2) of section 3.1, parameters
+       from decks other than the compared line, a per-cell comparison
+       with noise off.
+     - Open, with the model work. The bit line's share is folded into the
+       read gain since the precharge (note 21).
+   * - X11
+     - The wires between the blocks are estimated as capacitance to vss
+       only, where 1 fF from a summing node to the opposite output moves
+       the gain by about 0.5 %.
+     - costs every error row once drawn
+     - Draw the core with the summing lines shielded and simulate its
+       extraction.
+     - Open, with the drawn core.
+   * - X12
+     - A read leaves its read-back in the cell, so repeated reads drift by
+       the read's whole error, about 0.27 % per read at tt.
+     - blocks repeated reads
+     - X1's fix, and a bench that reads a line twice with a row on the
+       change from one read to the next.
+     - levels, change from the first read to the second within 0.1 %, and
+       reread, loss per read within 0.1 %, at every corner. First to second read +0.026, +0.048 and +0.050 %, loss per read -0.035, -0.055 and -0.070 % at tt, ss_cold and ff_hot, met (the .ci/run of section 11 of the datasheet).
+       Tightening both to 0.05 % is open.
+   * - Y1
+     - A two-flop reset synchroniser swallows the benches' short requests.
+     - blocks every transistor row
+     - Requests held until busy rises, benches timed from busy, bursts
+       ended by their count.
+     - Open, with the synchroniser (X4).
+   * - Y2
+     - After the precharge the bit line's step is the value less a
+       constant, so a fit against both splits the gain at random.
+     - blocks the history row
+     - The fit takes the written value and the previous read's value, and
+       refuses collinear regressors.
+     - Unit tests of the fit in tests/test_measure.py, including collinear
+       inputs that must fail; levels and pattern print the fit. Done.
+   * - Y3
+     - A power-down that clamps the summing nodes to vcm puts half the
+       offset across every bottom-plate switch.
+     - costs row 4 in that mode
+     - The low-power mode keeps the OTA in unity gain at a trickle bias.
+     - Open, with the low-power mode.
+   * - Y4
+     - A power-down of the bias meets the reference current head-on.
+     - blocks a low-power row
+     - Only the mirrors' legs are cut to a trickle, and the benches'
+       reference gets a real compliance.
+     - Open, with the low-power mode.
+   * - Y5
+     - With sout closed in the reset positions the unity-gain loop drives
+       the bit line too, and three reads at the old loss per read lose
+       more than four are allowed.
+     - costs row 5 and the repeated-read row
+     - The loop bench shows the reset configuration with the bit line
+       attached. The loss per read goes to 0.05 %.
+     - loop, reset configuration in both modes at every corner, within
+       the locked margin rows. The reset configuration's margins at ff_hot in slow mode are 59.4 degrees (differential) and 59.3 degrees (common mode), the worst of the three configurations, met. The 0.05 % row is open, with the
+       work on the drawn row's hidden terms.

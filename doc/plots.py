@@ -41,7 +41,7 @@ def line_figure(folder, vdd, out):
 
 def loop_figure(folder, out):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for phase in ("write", "read"):
+    for phase in ("write", "read", "reset"):
         voltage = measure.read_table(os.path.join(folder, f"loop_{phase}_v.txt"))
         current = measure.read_table(os.path.join(folder, f"loop_{phase}_i.txt"))
         frequency = voltage["frequency"]

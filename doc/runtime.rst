@@ -6,114 +6,115 @@
 spuram bench run time
 =====================
 
-1 Benches at tt
-===============
+1 Benches
+=========
 
-The time of each bench's run at tt is given in the following table, with
-the row extracted. It is the span from a run's first file to its last in
-the folders of ``signoff run signoff/spuram.toml`` on the 8-core
-development machine on 2026-12-20, with one ngspice thread per run and
-eight runs at a time, so for a single deck it stands for the run's CPU
-time. The store has 690 PSP devices and 2,220 extracted wiring capacitors.
+The run time of each bench is given in the following table, with the row
+extracted. It is the span from a run's start to its last file in the
+folders of the ``signoff run signoff/spuram.toml`` of one ``.ci/run`` on a
+clean clone of commit 34139bd, on the 8-core development machine on
+2026-12-20, with one ngspice thread per run and up to eight runs at a time,
+so for a single deck it stands for the run's CPU time on a loaded machine.
+The store has about 700 PSP devices and 2,270 extracted wiring capacitors.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at tt
-     - Time
+     - Runs
+     - Time at tt
+     - Time of all runs
    * - pattern
-     - 1
-     - 5 min 12 s
+     - 3
+     - 5 min 1 s
+     - 15.0 min
+   * - levels (two reads of the line)
+     - 3
+     - 8 min 40 s
+     - 25.9 min
    * - line_fast (transient and .noise)
-     - 1
-     - 6 min 0 s
+     - 3
+     - 5 min 55 s
+     - 17.8 min
    * - line_slow (transient and .noise)
-     - 1
-     - 9 min 39 s
+     - 3
+     - 10 min 10 s
+     - 29.3 min
    * - pedestal
-     - 30 mismatch samples
-     - 36 min 29 s, 68 to 77 s each
+     - 30 mismatch samples at tt
+     - 73 to 95 s each
+     - 38.7 min
    * - single_high
-     - 1
-     - 39 s
+     - 3
+     - 59 s
+     - 3.2 min
    * - reread
-     - 1
-     - 74 s
+     - 3
+     - 1 min 58 s
+     - 5.6 min
    * - droop
-     - 1
-     - 73 s
-   * - loop
-     - 2 (both modes)
-     - 4 min 5 s
+     - 3
+     - 1 min 19 s
+     - 3.9 min
+   * - loop (write, read and reset decks)
+     - 6, both modes
+     - 3 min 30 s and 2 min 58 s
+     - 20.5 min
    * - startup
-     - 2 (both modes)
-     - 1 min 42 s
+     - 6, both modes
+     - 48 and 66 s
+     - 6.3 min
    * - startup_late
-     - 2 (both modes)
-     - 1 min 59 s
-   * - model (block decks and transistor line side by side)
+     - 6, both modes
+     - 63 and 82 s
+     - 6.7 min
+   * - model (block decks and transistor line in three chains)
      - 1, tt only
-     - 4 min 46 s of wall time (two decks at a time), about 10 min of CPU
+     - 6 min 17 s of wall time
+     - more in CPU
    * - sequencer and reset (Icarus)
      - 1 each, no corner
-     - 7 s
+     - 11 s
+     - 0.2 min
    * - flow (OpenROAD, two threads)
      - 1, no corner
-     - 2 min 50 s of wall time, about 3.6 min of CPU
+     - 4 min 12 s of wall time
+     - about 5 min of CPU
+
+KLU (``.options klu`` in the transient line decks) gives the same figures
+to every printed digit and saves about 4 % of a run, because most of a
+time point's cost is the evaluation of the PSP devices: its factor and
+solve time fell from 26.4 s to 14.1 s in a 311 s pattern run (signoff sim
+of the pattern at tt, both solvers side by side). It does not pay for the
+levels bench. In the single-cell decks it saved nothing (single_high and
+reread at tt, 38.5 and 67.5 s with either solver), and it is not used
+there.
 
 2 Whole run
 ===========
 
-``make signoff`` (``signoff run`` on signoff/spuram.toml over the three
-corners with its three planted faults, then on signoff/spuram_row.toml
-with its own) took 25 min 17 s of wall time and 153 min 15 s of CPU on
-8 cores (2026-12-20). The spec checks of the store took 19 min 25 s and
-its faults 4 min 35 s, of which the model bench rerun on the patched OTA
-is the longest. The whole of .ci/run on a clean clone with an empty HOME,
-both configurations and their four faults included, was run four times on
-8 cores on 2026-12-20, each with exit 0. The run times are given in the
-following table.
+The whole of ``.ci/run`` on a clean clone with an empty HOME, both
+configurations and their four planted faults included, took 33 min 2 s of
+wall time and 205 min 42 s of CPU on 8 cores (commit 34139bd, 2026-12-20,
+exit 0, SIGNOFF PASS for both configurations). The spec checks of the
+store took 25 min 35 s, its faults 5 min 6 s and the drawn row's
+configuration about 2 min.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Tree
-     - Wall time
-     - CPU time
-     - Spec checks of the store
-   * - model bench with two chains
-     - 29 min 8 s
-     - 165 min 27 s
-     - 20 min 56 s
-   * - the same, logic runner without its wall-clock limit
-     - 30 min 11 s
-     - 176 min 18 s
-     - 22 min 41 s
-   * - model bench with three chains (the tree as it stands)
-     - 30 min 21 s
-     - 171 min 49 s
-     - 22 min 2 s
-   * - both configurations side by side (not kept)
-     - 31 min 11 s
-     - 185 min 32 s
-     - 24 min 25 s
-
-The whole run therefore sits at the 30 minutes that CI aims at, not
-safely inside them: the spec checks alone vary by 1.5 minutes between
-identical trees. signoff starts the model bench after the start-up runs,
-because its rows follow theirs in the specification, so its transistor
-line (about 6 minutes) ends the spec checks alone, and its rerun under
-the planted cascode fault (about 6 minutes) is most of the faults. Running
-the drawn row's configuration beside the store's did not shorten the run
-and was taken out. On 2 cores the CPU time gives about 90 minutes, within
-the 120 minutes of CI.
+The run is therefore over the 30 minutes that CI aims at on 8 cores and
+the 200 CPU minutes that the run must stay within, by about 10 %. The
+levels bench (26 min of CPU at three corners), the reset configuration of
+the loop bench (about 7 min) and the row's break-before-make bench (about
+1 min) came in, and KLU took out about 4 min. On 2 cores the CPU time gives
+about 105 minutes, within the 120 minutes of CI.
 
 3 Where the time goes
 =====================
 
-The 30 pedestal samples, each writing and reading three cells, take more
-than a quarter of the run. The clock is gated off during holds and ramps,
-so the 20 us hold of droop and the 10 us ramp of startup cost little. Each
-line bench adds two .noise runs whose operating points come from a 2 us
-transient start.
+The 30 pedestal samples, each writing and reading three cells, and the
+three levels runs take a third of the run. The clock is gated off during
+holds and ramps, so the 20 us hold of droop and the 10 us ramp of startup
+cost little. Each line bench adds two .noise runs whose operating points
+come from a 2 us transient start. signoff starts the model bench after
+the start-up runs, because its rows follow theirs in the specification,
+so its transistor line ends the spec checks, and its rerun under the
+planted cascode fault is most of the faults phase.

@@ -105,8 +105,9 @@ configuration the summing nodes have no DC path but leakage, so their
 level comes from the bench's transient start: 0.38 V with the extracted
 row against 0.47 V with the schematic, and at ff_hot the loop's phase at
 1 kHz is lifted to +49 degrees by a zero below it. In a read the summing
-nodes start from the reset level near vcm. The row of the project's own on
-this figure stays open (signoff/pending).
+nodes start from the reset level near vcm. The bench now takes the read
+configuration at that level and the gain at its plateau, where the row of
+the project's own is met at every corner (note 27).
 
 Figures, drawn row: signoff sim signoff/spuram.toml loop at tt, ss_cold
 and ff_hot, extracted row, and at ff_hot with --schematic, 2026-12-20.

@@ -29,38 +29,46 @@ cancel.
 The figures below are from the whole store with the row extracted from its
 layout (capacitance only), the OTA, CMFB and bias as schematics (kit
 resistors and capacitors, estimated wire loads outside the row) and the
-sequencer RTL in d_cosim, made by `signoff run signoff/spuram.toml` on
-2026-12-20, and show typical (tt, 1.2 V, 27 C). The model, sequencer and
-flow rows come from the same run. The same run at ss_cold and ff_hot is in
-section 5 of [doc/datasheet.rst](doc/datasheet.rst).
+sequencer RTL in d_cosim, made by `signoff run signoff/spuram.toml` in one
+`.ci/run` on a clean clone of commit 34139bd on 2026-12-20, and show
+typical (tt, 1.2 V, 27 C). The model, sequencer and flow rows come from
+the same run. The same run at ss_cold and ff_hot is in section 5 of
+[doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| Read-back error, 10 MS/s (line_fast) | 0.168 % FS | 0.4 % FS |
-| Read-back error, 2.5 MS/s (line_slow) | 0.286 % FS | 0.4 % FS |
-| Worst cell of the DC pattern (pattern) | 3.51 mV | 8 mV |
-| Pedestal, mean minus three sigma of 30 samples | -1.90 mV | -6 mV |
-| Phase margin, differential loop, worst mode | 65.2 deg | 55 deg |
-| Phase margin, common-mode loop, worst mode | 67.0 deg | 55 deg |
+| Read-back error, 10 MS/s (line_fast) | 0.058 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.053 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 0.32 mV | 8 mV |
+| Gain error of the DC pattern | -0.106 % | 0.15 % |
+| First read of sixteen random levels (levels) | 0.035 % FS | 0.1 % FS |
+| History term, share of the previous read (levels) | -0.002 % | 0.02 % |
+| Change of a level from its first read to its second (levels) | +0.026 % | 0.1 % |
+| Pedestal, mean plus and minus three sigma of 30 samples | -0.84 to +0.91 mV | 6 mV |
+| Phase margin, differential loop, worst configuration and mode | 63.3 deg | 55 deg |
+| Phase margin, common-mode loop, worst configuration and mode | 66.7 deg | 55 deg |
+| Read-loop gain at its plateau, worst mode | 66.7 dB | 60 dB |
 | Output common mode after start-up, worst mode | 1.1 mV | 10 mV |
 | Power of the store at 10 MS/s (transistors) | 0.67 mW | 1.2 mW |
 | Power of the store at 2.5 MS/s (transistors) | 0.20 mW | 0.4 mW |
-| Model against transistors, RMS error at 10 MS/s | 0.0008 % FS | 0.1 % FS |
-| Model SNDR over 1024 samples (stretch) | 56.1 dB | 45 dB |
+| Model against transistors, RMS error at 10 MS/s | 0.0015 % FS | 0.1 % FS |
+| Model SNDR over 1024 samples (stretch) | 57.5 dB | 45 dB |
 | Sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 |
-| Sequencer flow: route violations, worst setup and hold slack | 0, 0.008 ns, 0.167 ns | 0, 0, 0 |
-| Sequencer power at 80 MHz, clock running (flow report) | 0.41 mW | none |
+| Sequencer flow: route violations, worst setup and hold slack | 0, 0.027 ns, 0.155 ns | 0, 0, 0 |
+| Sequencer power at 80 MHz, clock running (flow report) | 0.43 mW | none |
 
 The store's power is the supply current of the transistor line bench,
 while the sequencer's comes from the flow's power report with every input
 toggling 0.1 times per cycle, and is not simulated as transistors. Every
-row of the specification is met at tt, ss_cold and ff_hot in that run,
-with the row extracted, and the four planted faults are caught. Two rows
-of the project's own are not met after three recorded attempts each (the
-DC pattern's gain error, -0.86 % against 0.15 %, and the read-loop gain at
-ff_hot, 57.2 dB against 60 dB), and stay in
-[signoff/pending](signoff/pending), which CI prints. The drawn row passes
-DRC and LVS in its own configuration, `signoff/spuram_row.toml`.
+row of the specification and every row of the project's own is met at tt,
+ss_cold and ff_hot in that run, with the row extracted, and the four
+planted faults are caught: both configurations end in SIGNOFF PASS, and
+[signoff/pending](signoff/pending), which CI prints, is empty. The output
+precharges the bit line before every read, and a drawn neutralising line
+on each summing node cancels the coupling of the read's output and bit
+line, so a read carries nothing of the previous one. The drawn row passes
+DRC and LVS in its own configuration, `signoff/spuram_row.toml`, where its
+input and output switches are also shown to break before make.
 
 ## 2 Commands
 
