@@ -381,15 +381,18 @@ spuram_model (model/spuram_model.sv) is a real-number model of
 spuram_core. A write stores the input less the OTA offset, with the
 pedestal and one draw of the sampled noise. A read returns the held value
 plus the offset through the read loop's finite gain 1/(1 + 1/T), with a
-read gain error and a share of the bit line's step that the summing node
-picks up during the read, the droop over the hold and the loss per read,
-settling as one pole with a slew limit. The model bench (benches/model.py)
-takes every parameter from short block decks of the store at the same
-corner with the extracted row, in fast mode, then runs the transistor line
-and the model on the same 1.1035 MHz tone and compares their RMS errors.
-The parameters and figures are given in the following table (model bench
-at each corner, 2026-12-20, extracted row). The row model_loop_gain of the
-project's own holds T at tt to at least 60 dB.
+read gain error, the droop over the hold and the loss per read, settling
+as one pole with a slew limit. The bit line follows the output while sout
+is closed, so every read starts from the reset level, and the share of the
+bit line's step that the summing node picks up during a read is part of
+the read gain error: the pedestal deck's three levels cannot tell the two
+apart, and the bench folds the share into the gain (doc/notes,
+real-number model). The model bench (benches/model.py) takes every
+parameter from short block decks of the store at the same corner with the
+extracted row, in fast mode, then runs the transistor line and the model
+on the same 1.1035 MHz tone and compares their RMS errors. The parameters
+and figures are given in the following table, with the row extracted. The
+row model_loop_gain of the project's own holds T at tt to at least 60 dB.
 
 .. list-table::
    :header-rows: 1
@@ -399,66 +402,62 @@ project's own holds T at tt to at least 60 dB.
      - ss_cold
      - ff_hot
    * - Agreement with the transistors (% FS), limit 0.1 at tt
-     - 0.0008
-     - 0.0200
-     - 0.0019
+     - 0.0015
+     - 0.0093
+     - 0.0052
    * - SNDR over 1024 samples (dB), stretch 45 at tt
-     - 56.1
-     - 57.0
-     - 54.9
-   * - Transistor line error (% FS)
-     - 0.168
-     - 0.185
-     - 0.167
-   * - Model line error (% FS)
-     - 0.168
-     - 0.165
-     - 0.166
-   * - T, read-loop gain at 1 kHz (dB)
-     - 65.8
-     - 67.5
      - 57.5
+     - 58.3
+     - 56.2
+   * - Transistor line error (% FS)
+     - 0.058
+     - 0.052
+     - 0.059
+   * - Model line error (% FS)
+     - 0.057
+     - 0.043
+     - 0.053
+   * - T, read-loop gain at its plateau (dB)
+     - 66.7
+     - 68.3
+     - 62.4
    * - Bandwidth (MHz)
-     - 30.2
-     - 27.7
-     - 32.1
+     - 29.0
+     - 26.6
+     - 30.3
    * - Slew rate (V/us)
-     - 39.3
-     - 36.7
-     - 39.8
+     - 38.5
+     - 35.8
+     - 39.0
    * - Offset (mV)
-     - -0.109
-     - -0.094
-     - -0.127
+     - 0.399
+     - 0.354
+     - 0.448
    * - Pedestal (mV)
-     - 0.168
-     - 0.128
-     - 0.208
-   * - Read gain error beyond 1/T (%)
-     - -0.246
-     - -0.281
-     - -0.160
-   * - Bit line's share of its step (%)
-     - -0.313
-     - -0.270
-     - -0.356
-   * - Loss per read (%)
-     - 0.079
-     - 0.069
-     - 0.055
+     - -0.001
+     - 0.003
+     - -0.031
+   * - Read gain error beyond 1/T, bit line's share folded in (%)
+     - -0.110
+     - -0.046
+     - -0.043
+   * - Loss per read (%), positive where the value shrinks
+     - -0.035
+     - -0.055
+     - -0.070
    * - Droop (mV/us)
-     - 0.0115
-     - 0.0083
-     - 0.0442
+     - 0.0014
+     - 0.0008
+     - 0.0244
    * - Noise, write and read (mV RMS)
-     - 0.382
-     - 0.349
-     - 0.442
+     - 0.384
+     - 0.350
+     - 0.444
 
-The tt column is the signoff run of section 5, and the ss_cold and ff_hot
-columns are signoff sim runs of the same tree. The model describes one
-read per write, in fast mode, and holds no tracking lag, aperture or
-nonlinearity (doc/notes, real-number model).
+The tt column is the model bench of the signoff run of section 5, and the
+ss_cold and ff_hot columns are signoff sim runs of the model bench on the
+same tree. The model describes one read per write, in fast mode, and holds
+no tracking lag, aperture or nonlinearity (doc/notes, real-number model).
 
 7 Access sequencer
 ==================
