@@ -609,4 +609,4 @@ corners.rst) were run before the CMFB tail moved to pbias, the
 sequencer's skew, the precharge and the neutralisation, and were not run
 again. Not run: trim codes other than 4, the model in slow mode, and the
 sequencer's routed netlist in the transistor benches, which run its RTL.
-The open rows are listed in signoff/pending.
+No row is open, and signoff/pending is empty.

@@ -71,13 +71,18 @@ read's value is within 50 mV of minus the value there. Its gain error of
 -0.591 % is the gain less the history term, which agrees with the levels
 bench's -0.586 % and -0.002 %.
 
-Fix: not made in this tree. Both rows follow the read's gain term, which
-is charge coupled into the summing node by the output's step, and which
-neutralising capacitance in the row is to cancel. The history row is met
-with a factor of four or more to spare.
+Fix: both rows follow the read's gain term and offset, which are charge
+coupled into the summing node during the read and kept by the cell. The
+neutralising line and the feedback-switch copies of note 24 cancel most of
+the gain term, and the control pins' stubs of note 28 take out the offset.
+With both, the first read's RMS error is 0.035, 0.010 and 0.017 % FS, the
+change from the first read to the second +0.026, +0.048 and +0.050 %, and
+the history term -0.002, -0.003 and +0.001 % at tt, ss_cold and ff_hot,
+all within the project's own bounds (the .ci/run of section 11 of the
+datasheet, extracted row).
 
-Figures: signoff sim signoff/spuram.toml levels at tt, ss_cold and
-ff_hot and signoff sim signoff/spuram.toml pattern at tt, extracted row
+Figures before the fix: signoff sim signoff/spuram.toml levels at tt,
+ss_cold and ff_hot and signoff sim signoff/spuram.toml pattern at tt, extracted row
 (capacitance only), OTA, CMFB and bias as schematics, 2026-12-20. The
 change per cell and its straight line were taken from the levels run's
 line.txt with benches/measure.py.
