@@ -293,36 +293,31 @@ def bench_line(folder, vdd):
 
 
 def bench_pattern(folder, vdd):
-    """The straight line through the read-backs is the error fit against the
-    written value alone. The previous read's value is within 50 mV of minus
-    the value in this pattern, so the fit with both is refused as collinear,
-    and the gain term here is the gain less the history term."""
-    table = read_table(os.path.join(folder, "line.txt"))
-    vin, vout = readbacks(table, vdd, CELLS)
-    fit = error_fit(vin, vout)
-    return {
-        "max_error_mv": worst_error_mv(1e3 * (vout - vin)),
-        "gain_error_pct": fit["gain_pct"],
-        "offset_mv": fit["offset_mv"],
-        "residue_mv": fit["residue_mv"],
-    }
-
-
-def bench_levels(folder, vdd):
-    """Sixteen levels written once and read in two bursts. Each read is
-    fitted in its own pass, because the second holds the first's change.
-    The first read of the line has no previous read and is left out of the
-    first pass's fit, and the history figure is the larger of the two
-    passes' terms. The error is the transient's alone, with no noise."""
+    """Sixteen levels written once and read in two bursts. The worst cell
+    and the straight line through the read-backs are the first read's, the
+    line being the error fit against the written value alone. Each read is
+    also fitted with the previous read's value, in its own pass, because
+    the second holds the first's change. The first read of the line has no
+    previous read and is left out of the first pass's fit, and the history
+    figure is the larger of the two passes' terms. The error is the
+    transient's alone, with no noise. The fit refuses a previous read's
+    value collinear with the value, as it is in a DC pattern whose every
+    neighbour is near minus the value, so the seeded levels keep the
+    extremes to four cells."""
     table = read_table(os.path.join(folder, "line.txt"))
     values, outputs = readbacks(table, vdd, CELLS, reads=2 * CELLS)
     first, second = outputs[:CELLS], outputs[CELLS:]
     errors = 1e3 * (first - values)
+    line = error_fit(values, first)
     fits = {
         "first": error_fit(values[1:], first[1:], first[:-1]),
         "second": error_fit(values, second, outputs[CELLS - 1:-1]),
     }
     figures = {
+        "max_error_mv": worst_error_mv(errors),
+        "gain_error_pct": line["gain_pct"],
+        "offset_mv": line["offset_mv"],
+        "residue_mv": line["residue_mv"],
         "error_pct": rms_error_pct(errors, 0.0),
         "error_worst_mv": worst_error_mv(errors),
         "history_pct": largest([fit["history_pct"] for fit in fits.values()]),
@@ -459,7 +454,6 @@ def bench_one_cell(folder, vdd):
 BENCHES = {
     "line": bench_line,
     "pattern": bench_pattern,
-    "levels": bench_levels,
     "pedestal": bench_pedestal,
     "single_high": bench_one_cell,
     "reread": bench_reread,

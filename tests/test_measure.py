@@ -495,15 +495,6 @@ def test_read_change_needs_large_cells_and_equal_reads():
         measure.read_change_pct(values, values, values[:-1])
 
 
-def test_pattern_bench_fit_from_the_waveforms(tmp_path):
-    write_table(tmp_path / "line.txt", synthetic_line([1.0] * 16))
-    figures = measure.bench_pattern(str(tmp_path), VDD)
-    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.05)
-    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.02)
-    assert figures["max_error_mv"] == pytest.approx(1.0, abs=0.05)
-    assert figures["residue_mv"] == pytest.approx(0.0, abs=0.05)
-
-
 def test_pedestal_levels_keep_their_cells(tmp_path):
     write_table(tmp_path / "line.txt", synthetic_line([0.5, -1.0, 2.0]))
     figures = measure.bench_pedestal(str(tmp_path), VDD)
@@ -567,8 +558,15 @@ def test_reread_bench_needs_three_reads(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Levels read twice
+# DC pattern read twice
 # ----------------------------------------------------------------------------
+
+LEVELS = random_levels.levels()
+
+# Half of each level of the DC pattern alone, extremes alternating
+DC_PATTERN = 2 * np.array([0.1875, -0.1875, 0.1625, -0.1625, 0.1375, -0.1375, 0.1125, -0.1125,
+                           0.0875, -0.0875, 0.0625, -0.0625, 0.0375, -0.0375, 0.0125, -0.0125])
+
 
 def synthetic_levels(values, first, second, tick=12.5e-9):
     """A write burst of DC levels, then two read bursts of lead-in, sixteen
@@ -598,34 +596,143 @@ def synthetic_levels(values, first, second, tick=12.5e-9):
             "fbgate": fbgate, "sin": sin, "valid": valid}
 
 
-def test_levels_bench_from_the_waveforms(tmp_path):
-    values, first, _ = random_reads(-0.005, 0.0002, 0.3e-3)
-    # the second read loses a further 0.05 % of every value
-    second = first - 0.0005 * values
+def chained_reads(values, terms, previous=None):
+    """One read burst whose every read is the written value plus a gain
+    term, a share of the read before it and an offset, in volts. The first
+    read of the line has no read before it."""
+    gain, history, offset = terms
+    reads = np.empty(len(values))
+    for cell, value in enumerate(values):
+        before = reads[cell - 1] if cell else previous
+        reads[cell] = value + gain * value + offset + (history * before if before is not None else 0.0)
+    return reads
+
+
+def pattern_figures(tmp_path, values, first, second):
     write_table(tmp_path / "line.txt", synthetic_levels(values, first, second))
-    figures = measure.bench_levels(str(tmp_path), VDD)
-    errors = (first - values) * 1e3
-    assert figures["error_pct"] == pytest.approx(100 * np.sqrt(np.mean(errors ** 2)) / 800, rel=1e-3)
-    assert figures["first_gain_pct"] == pytest.approx(-0.5, abs=1e-3)
-    assert figures["first_history_pct"] == pytest.approx(0.02, abs=1e-3)
-    assert figures["first_offset_mv"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["second_gain_pct"] == pytest.approx(-0.55, abs=1e-3)
+    return measure.bench_pattern(str(tmp_path), VDD)
+
+
+def test_pattern_bench_straight_line_known_answer_either_sign(tmp_path):
+    # 0.5 % of the -399.8 mV cell plus 0.3 mV is the worst cell
+    first = LEVELS - 0.005 * LEVELS + 0.3e-3
+    figures = pattern_figures(tmp_path, LEVELS, first, first)
+    assert figures["gain_error_pct"] == pytest.approx(-0.5, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["residue_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["max_error_mv"] == pytest.approx(2.299, abs=1e-4)
+    assert figures["error_worst_mv"] == pytest.approx(2.299, abs=1e-4)
+    first = LEVELS + 0.0025 * LEVELS - 0.6e-3
+    figures = pattern_figures(tmp_path, LEVELS, first, first)
+    assert figures["gain_error_pct"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(-0.6, abs=1e-4)
+    assert figures["max_error_mv"] == pytest.approx(1.5995, abs=1e-4)
+
+
+def test_pattern_bench_error_is_the_first_reads_rms(tmp_path):
+    # 0.8 mV on every cell is 0.1 % of the 800 mV full scale, and a
+    # second read twice as far off must not count
+    first = LEVELS + np.where(np.arange(16) % 2, 0.8e-3, -0.8e-3)
+    second = LEVELS + np.where(np.arange(16) % 2, -1.6e-3, 1.6e-3)
+    figures = pattern_figures(tmp_path, LEVELS, first, second)
+    assert figures["error_pct"] == pytest.approx(0.1, abs=1e-5)
+    assert figures["max_error_mv"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_pattern_bench_fit_terms_of_both_reads(tmp_path):
+    first = chained_reads(LEVELS, (-0.004, 0.0003, 0.2e-3))
+    second = chained_reads(LEVELS, (-0.007, -0.0001, 0.5e-3), previous=first[-1])
+    figures = pattern_figures(tmp_path, LEVELS, first, second)
+    assert figures["first_gain_pct"] == pytest.approx(-0.4, abs=1e-4)
+    assert figures["first_history_pct"] == pytest.approx(0.03, abs=1e-4)
+    assert figures["first_offset_mv"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["first_residue_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["second_gain_pct"] == pytest.approx(-0.7, abs=1e-4)
+    assert figures["second_history_pct"] == pytest.approx(-0.01, abs=1e-4)
+    assert figures["second_offset_mv"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["history_pct"] == pytest.approx(0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("first_history, second_history, expected", [
+    (0.0003, -0.0001, 0.03),
+    (-0.0001, 0.0003, 0.03),
+    (-0.0003, 0.0001, -0.03),
+    (0.0001, -0.0003, -0.03),
+])
+def test_pattern_bench_history_is_the_larger_read_either_order(
+        tmp_path, first_history, second_history, expected):
+    first = chained_reads(LEVELS, (-0.004, first_history, 0.0))
+    second = chained_reads(LEVELS, (-0.004, second_history, 0.0), previous=first[-1])
+    figures = pattern_figures(tmp_path, LEVELS, first, second)
+    assert figures["history_pct"] == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("early, late", [(-2.0, 1.5), (1.5, -2.0)])
+def test_pattern_bench_worst_cell_either_order(tmp_path, early, late):
+    first = LEVELS.copy()
+    first[1] += 1e-3 * early
+    first[14] += 1e-3 * late
+    figures = pattern_figures(tmp_path, LEVELS, first, LEVELS + 4e-3)
+    assert figures["max_error_mv"] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("cell", [2, 13])
+def test_pattern_bench_change_known_answer_either_order(tmp_path, cell):
+    # every cell loses 0.05 %, one grows by 0.12 %, and the 33.4 mV cell
+    # moves by 5 % but lies under 100 mV
+    first = LEVELS - 0.004 * LEVELS
+    second = first - 0.0005 * LEVELS
+    second[cell] = first[cell] + 0.0012 * LEVELS[cell]
+    second[15] = first[15] - 0.05 * LEVELS[15]
+    figures = pattern_figures(tmp_path, LEVELS, first, second)
+    assert figures["change_pct"] == pytest.approx(0.12, abs=1e-4)
+    second = first - 0.0005 * LEVELS
+    figures = pattern_figures(tmp_path, LEVELS, first, second)
     assert figures["change_pct"] == pytest.approx(-0.05, abs=1e-4)
 
 
-def test_levels_bench_needs_both_reads(tmp_path):
-    values, first, _ = random_reads(-0.005, 0.0, 0.0)
-    table = synthetic_levels(values, first, first)
+def test_pattern_bench_needs_both_reads(tmp_path):
+    table = synthetic_levels(LEVELS, LEVELS, LEVELS)
     table["valid"][table["time"] > table["time"][-1] - 20 * 12.5e-9] = 0.0
     write_table(tmp_path / "line.txt", table)
     with pytest.raises(measure.MeasureError):
-        measure.bench_levels(str(tmp_path), VDD)
+        measure.bench_pattern(str(tmp_path), VDD)
     (tmp_path / "line.txt").unlink()
     with pytest.raises(measure.MeasureError):
-        measure.bench_levels(str(tmp_path), VDD)
+        measure.bench_pattern(str(tmp_path), VDD)
+
+
+def test_pattern_bench_refuses_a_garbled_table(tmp_path):
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as handle:
+        (tmp_path / "line.txt").write_text(handle.read())
+    with pytest.raises(measure.MeasureError):
+        measure.bench_pattern(str(tmp_path), VDD)
+
+
+def test_pattern_bench_refuses_the_dc_pattern_alone(tmp_path):
+    # every previous read is near minus the value, so the history fit is
+    # collinear
+    first = chained_reads(DC_PATTERN, (-0.004, 0.0, 0.0))
+    with pytest.raises(measure.MeasureError, match="collinear"):
+        pattern_figures(tmp_path, DC_PATTERN, first, first)
+
+
+def test_pattern_levels_pass_the_collinearity_check():
+    # the regressors of both passes, the written values standing in for
+    # the reads before them
+    for values, previous in ((LEVELS[1:], LEVELS[:-1]), (LEVELS, np.roll(LEVELS, 1))):
+        assert np.corrcoef(values, previous)[0, 1] ** 2 < 0.1
+        fit = measure.error_fit(values, 0.996 * values + 0.0002 * previous, previous)
+        assert fit["gain_pct"] == pytest.approx(-0.4, abs=1e-9)
+        assert fit["history_pct"] == pytest.approx(0.02, abs=1e-9)
 
 
 def test_levels_file_is_the_scripts_output():
     with open(random_levels.TARGET) as handle:
         assert handle.read() == random_levels.text()
-    assert np.all(np.abs(random_levels.levels()) <= 0.4)
+    assert np.all(np.abs(LEVELS) <= 0.4)
+    assert LEVELS[4:8] == pytest.approx([0.375, -0.375, 0.375, -0.375])
+    # draws of seed 25 around the extremes
+    assert LEVELS[3] == pytest.approx(-0.1056)
+    assert LEVELS[8] == pytest.approx(-0.3030)
+    assert LEVELS[15] == pytest.approx(0.0334)
