@@ -547,7 +547,7 @@ END_STAGES = [
     ("f1", 0.65, 0.3, 0.6, 1, "inv"), ("f2", 0.65, 0.3, 0.6, 1, "inv"), ("f3", 0.65, 0.3, 0.6, 1, "inv"),
     ("f4", 0.65, 0.3, 0.6, 1, "inv"), ("f5", 0.65, 0.3, 0.6, 1, "inv"), ("f6", 0.65, 0.3, 0.6, 1, "inv"),
     ("f8", 0.13, 1.0, 1.0, 1, "nand_b"), ("f7", 0.13, 1.0, 1.0, 1, "nand_a"),
-    ("f9", 0.13, 1.0, 2.0, 1, "inv"), ("f10", 0.13, 0.5, 1.0, 1, "inv"), ("f11", 0.13, 0.5, 1.0, 1, "inv")]
+    ("f9", 0.13, 1.0, 2.0, 1, "inv"), ("f10", 0.13, 1.5, 3.0, 1, "inv"), ("f11", 0.13, 1.5, 3.0, 1, "inv")]
 
 # Stage names of each driver: delay chain, NAND of the pin and the delayed
 # pin (a on the pin, b on the chain), the NMOS gate driver, and the inverter

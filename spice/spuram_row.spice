@@ -170,9 +170,9 @@ XMf7p   fx    fb    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XMf8p   fx    f6    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
 XMf9n   fbn   fx    vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 XMf9p   fbn   fx    vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
-XMf10n  fxb   fx    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XMf10p  fxb   fx    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XMf11n  fbp   fxb   vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-XMf11p  fbp   fxb   vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XMf10n  fxb   fx    vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1        ; fbp's extra stage kept fast, so fbp meets fbn
+XMf10p  fxb   fx    vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
+XMf11n  fbp   fxb   vss   vss   sg13_lv_nmos  w=1.5u   l=0.13u  ng=1        ; NMOS copies turn on as the NMOS switch turns off
+XMf11p  fbp   fxb   vdd   vdd   sg13_lv_pmos  w=3u     l=0.13u  ng=1
 
 .ends spuram_row
