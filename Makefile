@@ -94,11 +94,17 @@ corners: all
 	$(PYTHON) tools/sweep_table.py "Crossed corners" "make corners" \
 	    $(BUILD)/corners doc/corners.rst $(CROSSED)
 
+# The pedestal's 30 samples run at tt in CI, and here at the other two.
 mismatch: all
+	rm -rf $(BUILD)/mismatch
 	signoff sim signoff/sweeps/mismatch.toml line_fast startup --corner tt \
-	    -j $$(nproc) --out $(BUILD)/mismatch/tt > $(BUILD)/mismatch.log 2>&1 || true
+	    -j $$(nproc) --out $(BUILD)/mismatch/tt > $(BUILD)/mismatch-tt.log 2>&1 || true
+	for corner in ss_cold ff_hot; do \
+	    signoff sim signoff/sweeps/mismatch.toml pedestal --corner $$corner \
+	        -j $$(nproc) --out $(BUILD)/mismatch/$$corner > $(BUILD)/mismatch-$$corner.log 2>&1 || true; \
+	done
 	$(PYTHON) tools/sweep_table.py "Mismatch" "make mismatch" \
-	    $(BUILD)/mismatch doc/mismatch.rst tt
+	    $(BUILD)/mismatch doc/mismatch.rst tt ss_cold ff_hot
 
 # ----------------------------------------------------------------------------
 # Sequencer flow, outside make all

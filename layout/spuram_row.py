@@ -437,7 +437,7 @@ def right_top_plate(cell, row, column_x, target):
 CELL_STAGES = [
     ("d1", 0.55, 0.3, 0.6, 1, "inv"), ("d2", 0.55, 0.3, 0.6, 1, "inv"),
     ("d3", 0.55, 0.3, 0.6, 1, "inv"), ("d4", 0.55, 0.3, 0.6, 1, "inv"),
-    ("b1", 0.13, 0.5, 1.0, 1, "inv"), ("b2", 0.13, 1.0, 2.0, 1, "inv"),
+    ("b1", 0.13, 0.5, 1.0, 1, "inv"), ("b2", 0.13, 3.0, 2.0, 3, "inv"),
     ("s1", 0.13, 0.5, 1.0, 1, "inv"), ("s2", 0.13, 2.0, 4.0, 2, "inv"),
     ("s3", 0.13, 1.0, 2.0, 1, "inv")]
 
@@ -534,7 +534,7 @@ DUMMY_X = {"fbp": -4.0, "fbn": -1.45}
 # the extracted row, and is set between the DC pattern, which needs more,
 # and the loss per read, which needs less.
 NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
-NEUTRAL_LENGTH = 5.8
+NEUTRAL_LENGTH = 5.3
 NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band
 NEUTRAL_LINE = SUM - 0.5          # Metal4 beside the summing line, 0.3 um apart
 END_STAGES = [

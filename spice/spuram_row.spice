@@ -16,8 +16,8 @@ XMd2p   d2    d1    vdd   vdd   sg13_lv_pmos  w=0.6u   l=0.55u  ng=1
 * bottom-plate driver
 XMb1n   d2b   d2    vss   vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 XMb1p   d2b   d2    vdd   vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
-XMb2n   bot   d2b   vss   vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1        ; two 4.5 um gates, edge near 0.1 ns
-XMb2p   bot   d2b   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+XMb2n   bot   d2b   vss   vss   sg13_lv_nmos  w=3u     l=0.13u  ng=3        ; fast fall, so bot's charge splits by capacitance, not by the select switch
+XMb2p   bot   d2b   vdd   vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1        ; two 4.5 um gates, rise near 0.1 ns
 
 * select delay, one more unit
 XMd3n   d3    d2    vss   vss   sg13_lv_nmos  w=0.3u   l=0.55u  ng=1
