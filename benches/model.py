@@ -436,17 +436,30 @@ def bench(folder, vdd, header, netlist):
     }
 
 
+def loop_bench(folder, header, netlist):
+    """The read-loop gain T that the model takes, from the same deck."""
+    for name in ("loop_read_v.txt", "loop_read_i.txt"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    run_decks.run_deck("benches/model_loop.spice", folder, header, netlist)
+    return {"loop_gain_db": 20.0 * math.log10(loop_deck(folder))}
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: model.py", file=sys.stderr)
+    if len(argv) not in (1, 2) or argv[1:] not in ([], ["loop"]):
+        print("usage: model.py [loop]", file=sys.stderr)
         return 2
     environment = run_decks.signoff_environment("model.py")
     if environment is None:
         return 2
     try:
         vdd = float(environment["SIGNOFF_VDD"])
-        figures = bench(environment["SIGNOFF_DIR"], vdd, environment["SIGNOFF_HEADER"],
-                        environment["SIGNOFF_NETLIST"])
+        if argv[1:] == ["loop"]:
+            figures = loop_bench(environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"],
+                                 environment["SIGNOFF_NETLIST"])
+        else:
+            figures = bench(environment["SIGNOFF_DIR"], vdd, environment["SIGNOFF_HEADER"],
+                            environment["SIGNOFF_NETLIST"])
     except (measure.MeasureError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

@@ -480,4 +480,6 @@ def test_bench_needs_its_environment(monkeypatch):
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(key, raising=False)
     assert model.main(["model.py"]) == 2
+    assert model.main(["model.py", "loop"]) == 2
     assert model.main(["model.py", "extra"]) == 2
+    assert model.main(["model.py", "loop", "extra"]) == 2
