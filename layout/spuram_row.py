@@ -22,6 +22,7 @@ PIN_TEXT = 25
 PIN_SHAPE = 2
 
 VIA_SIZE = 0.19
+VIA_PITCH = 0.41
 PAD = 0.4
 WIRE = 0.3
 RAIL = 0.4
@@ -146,11 +147,8 @@ def crossing(cell, x, y0, y1):
     vwire(cell, 3, x, low, high)
 
 
-def shield(x0, x1, crossings, windows):
-    # vss band on Metal3 under the p-side summing line, narrow where a line
-    # crosses it and open around each summing-node via, with a strip over
-    # the bit line, which the summing line's fringe reaches otherwise
-    shapes = [gdstk.rectangle((x0, SUM - SHIELD), (x1, SUM + SHIELD))]
+def wide_spans(x0, x1, crossings):
+    # stretches of the band between the lines that cross it
     edges = [x0]
     for x in sorted(crossings):
         if x - 0.6 > edges[-1]:
@@ -158,14 +156,32 @@ def shield(x0, x1, crossings, windows):
         else:
             edges[-1] = x + 0.6
     edges.append(x1)
-    for left, right in zip(edges[::2], edges[1::2]):
+    return list(zip(edges[::2], edges[1::2]))
+
+
+def shield(x0, x1, spans, windows):
+    # vss band on Metal3 under the p-side summing line, narrow where a line
+    # crosses it and open around each summing-node via
+    shapes = [gdstk.rectangle((x0, SUM - SHIELD), (x1, SUM + SHIELD))]
+    for left, right in spans:
         shapes.append(gdstk.rectangle((left, SUM - BELOW), (right, SUM + ABOVE)))
-    holes = [gdstk.rectangle((x - WINDOW, y - WINDOW), (x + WINDOW, y + WINDOW)) for x, y in windows]
-    for left, right in zip(edges[::2], edges[1::2]):
-        if right - left > 2.0:
-            shapes.append(gdstk.rectangle((left, BITLINE - WIRE / 2), (right, BITLINE + WIRE / 2)))
+    holes = [gdstk.rectangle(*window) for window in windows]
     band = gdstk.boolean(shapes, [], "or")
     return gdstk.boolean(band, holes, "not", layer=METAL[3][0], datatype=METAL[3][1])
+
+
+def overlay(x0, x1, spans):
+    # Metal5 over the p-side summing line inside the band's outline, so that
+    # the band lies between it and every line below. Along the neutralising
+    # line it keeps to the summing line's own edge, so that the line's
+    # coupling stays as sized.
+    shapes = [gdstk.rectangle((x0, SUM - OVERLAY_BELOW), (x1, SUM + OVERLAY_ABOVE[0]))]
+    for left, right in spans:
+        if min(right, x1) - max(left, x0) > 2 * OVERLAY_MARGIN + 0.2:
+            shapes.append(gdstk.rectangle((max(left + OVERLAY_MARGIN, x0), SUM - OVERLAY_BELOW),
+                                          (min(right - OVERLAY_MARGIN, x1), SUM + OVERLAY_ABOVE[1])))
+    clear = gdstk.rectangle((NEUTRAL_CLEAR[0], SUM - 1.0), (NEUTRAL_CLEAR[1], SUM - SUM_WIDTH / 2))
+    return gdstk.boolean(shapes, clear, "not", layer=METAL[5][0], datatype=METAL[5][1])
 
 
 def label(cell, metal, text, x, y):
@@ -188,11 +204,13 @@ class Mos:
         self.gates = [x + 0.34 + k * (l + 0.38) for k in range(ng)]
         self.width = 0.3 + ng * (l + 0.38)
 
-    def tap(self, cell, strip, y):
-        # Via1 on one source or drain strip
+    def tap(self, cell, strip, y, count=1):
+        # column of Via1 on one source or drain strip, centred on y
         x = self.strips[strip]
-        rect(cell, METAL[1], x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-        square(cell, VIA[1], x, y, VIA_SIZE)
+        span = (count - 1) * VIA_PITCH / 2
+        rect(cell, METAL[1], x - 0.145, y - span - 0.2, x + 0.145, y + span + 0.2)
+        for k in range(count):
+            square(cell, VIA[1], x, y - span + k * VIA_PITCH, VIA_SIZE)
 
     def gate_bar(self, cell):
         # gates joined by a poly bar beyond the far end, contact at the first gate
@@ -322,17 +340,28 @@ CENTER = QUAD_X + PLATE + GAP / 2
 BAND = 12.0                       # first device row above the axis
 SUM, LOCAL, BITLINE = BAND + 0.5, BAND + 1.5, BAND + 3.5
 SUM_WIDTH = 0.2
+OVERLAY_BELOW = 0.6               # Metal5 over the summing line, toward the axis
+OVERLAY_ABOVE = 0.6, 1.5          # away from it, where the band is narrow and where it is wide
+OVERLAY_MARGIN = 0.45             # wide part short of the band's narrowing
 SHIELD = 0.7                      # half width of the vss band where a line crosses it
 BELOW, ABOVE = 0.7, 1.8           # reach of the band elsewhere, toward and away from the axis
 HOP = SHIELD + 0.45
 WINDOW = 0.45                     # half opening of the band around a summing-node via
 SHIELD_TIE, END_TIES = 14.0, (-11.5, -2.0)
-TAP = SUM + 0.8                   # summing-node via on the bottom-plate switch
+TAP = SUM + 0.9                   # middle row of the summing-node vias on the bottom-plate switch
+TAP_HALF = VIA_PITCH / 2 + VIA_SIZE / 2 + 0.015
 STRAP = BAND - 0.4                # bottom-plate strap, below the switch
 TURN = SUM - BELOW - 0.45         # Metal3 to Metal2 below the band
 VSS_ROW, VDD_ROW = 20.4, 21.8
 COLUMN = {"bot": 0.8, "seln": 1.6, "selp": 2.4}
 TOPN_COLUMN, TOPP_COLUMN = 23.92, 26.0
+
+# The bit line grows away from the axis along the cells, and toward it at
+# the end, where the fb gate lines run 0.3 um above it. Over the input
+# switches the inp line below it sets the width.
+BIT_CELLS = BITLINE - WIRE / 2, BITLINE + 0.95
+BIT_END = BAND + 2.6, BITLINE + WIRE / 2
+BIT_INPUT = BAND + 2.9, BITLINE + WIRE / 2
 
 
 def unit_origin(column, row):
@@ -345,15 +374,24 @@ def unit_origin(column, row):
 def half_cell():
     # devices of one side of a cell, drawn for p and mirrored for n
     cell = gdstk.Cell("spuram_cell_half")
-    bot = Mos(cell, "nmos", 4.5, 0.3, 2, 4.6, BAND, {0: (0.0, 0.7), 1: (1.1, 1.9), 2: (0.0, 0.7)})
+    bot = Mos(cell, "nmos", 4.5, 0.3, 2, 4.6, BAND)
     sel_n = Mos(cell, "nmos", 9.5, 0.45, 2, 7.6, BAND)
     sel_p = Mos(cell, "pmos", 14.5, 0.2, 2, 11.0, BAND)
 
-    # bottom-plate switch, sum node on the shared middle strip up to Metal4,
+    # bottom-plate switch, sum node on the shared middle strip up to Metal5,
     # the outer strips joined below the switch so that no plate wire crosses it
-    bot.tap(cell, 1, TAP)
-    via(cell, bot.strips[1], TAP, 2, 4)
-    vwire(cell, 4, bot.strips[1], SUM, TAP)
+    # The vias above Metal2 sit in a window of the band above the summing
+    # line, two columns of three, so that the line keeps the band under it.
+    x = bot.strips[1]
+    bot.tap(cell, 1, BAND + bot.finger / 2, 5)
+    rect(cell, METAL[2], x - TAP_HALF, BAND, x + TAP_HALF, BAND + bot.finger / 2 + 2 * VIA_PITCH + 0.105)
+    for metal in (3, 4, 5):
+        low = SUM - SUM_WIDTH / 2 if metal == 4 else TAP - VIA_PITCH - 0.145
+        rect(cell, METAL[metal], x - TAP_HALF, low, x + TAP_HALF, TAP + VIA_PITCH + 0.145)
+    for dx in (-VIA_PITCH / 2, VIA_PITCH / 2):
+        for dy in (-VIA_PITCH, 0, VIA_PITCH):
+            for level in (2, 3, 4):
+                square(cell, VIA[level], x + dx, TAP + dy, VIA_SIZE)
     for strip in (0, 2):
         x = bot.strips[strip]
         rect(cell, METAL[1], x - 0.08, STRAP, x + 0.08, BAND + 0.1)
@@ -362,17 +400,19 @@ def half_cell():
 
     # select gate, bit line on the middle strips
     for mos in (sel_n, sel_p):
-        mos.tap(cell, 1, BITLINE)
+        mos.tap(cell, 1, sum(BIT_CELLS) / 2, 3)
         for strip in (0, 2):
             mos.tap(cell, strip, LOCAL)
     hwire(cell, 2, sel_n.strips[0], PITCH - 1.3, LOCAL)
 
-    # gates to the driver columns
-    for mos, net in ((bot, "bot"), (sel_n, "seln"), (sel_p, "selp")):
+    # gates to the driver columns; the select NMOS's line is lifted on
+    # Metal1 clear of the widened bit line, which it would load otherwise
+    for mos, net, lift in ((bot, "bot", 0), (sel_n, "seln", 0.6), (sel_p, "selp", 0)):
         x, y = mos.gate_bar(cell)
-        square(cell, VIA[1], x, y, VIA_SIZE)
-        hwire(cell, 2, COLUMN[net], x, y)
-        via(cell, COLUMN[net], y, 2, 3)
+        vwire(cell, 1, x, y, y + lift, PAD)
+        square(cell, VIA[1], x, y + lift, VIA_SIZE)
+        hwire(cell, 2, COLUMN[net], x, y + lift)
+        via(cell, COLUMN[net], y + lift, 2, 3)
 
     # wells and taps
     rect(cell, NWELL, sel_p.x - 0.31, BAND - 0.31, sel_p.x + sel_p.width + 0.31, VDD_ROW)
@@ -491,7 +531,7 @@ def end_half():
             level = outer if k % 2 == 0 else inner
             mos.tap(cell, k, level)
             if level == SUM and (net != "sum" or k == ng // 2):
-                via(cell, mos.strips[k], SUM, 2, 4)
+                via(cell, mos.strips[k], SUM, 2, 5)
                 taps.append(mos.strips[k])
         if net == "sum":
             hwire(cell, 2, mos.strips[0], mos.strips[-1], SUM)
@@ -537,6 +577,7 @@ NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
 NEUTRAL_LENGTH = 5.8
 NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band
 NEUTRAL_LINE = SUM - 0.5          # Metal4 beside the summing line, 0.3 um apart
+NEUTRAL_CLEAR = min(NEUTRAL_COLUMN.values()) - 0.4, max(NEUTRAL_COLUMN.values()) + NEUTRAL_LENGTH + 0.4
 END_STAGES = [
     ("i1", 0.5, 0.3, 0.6, 1, "inv"), ("i2", 0.5, 0.3, 0.6, 1, "inv"), ("i3", 0.5, 0.3, 0.6, 1, "inv"),
     ("i4", 0.55, 0.6, 1.2, 1, "inv"), ("i6", 0.13, 1.5, 3.0, 1, "nand_b"), ("i5", 0.13, 1.5, 3.0, 1, "nand_a"),
@@ -660,12 +701,34 @@ row.add(gdstk.Reference(end))
 # buses along the row, both halves
 length = 16 * PITCH
 crossings = [x for x in columns.values() if x > min(taps)] + [k * PITCH + x for k in range(16) for x in COLUMN.values()]
-windows = [(x, SUM) for x in taps] + [(k * PITCH + SUM_TAP, TAP) for k in range(16)]
-band = shield(min(taps) - 0.9, length + 0.2, crossings, windows)
-row.add(*band, *[shape.copy().mirror((0, 0), (1, 0)) for shape in band])
+windows = [((x - WINDOW, SUM - WINDOW), (x + WINDOW, SUM + WINDOW)) for x in taps]
+windows += [((k * PITCH + SUM_TAP - TAP_HALF - 0.25, SUM + SUM_WIDTH / 2),
+             (k * PITCH + SUM_TAP + TAP_HALF + 0.25, SUM + ABOVE + 0.1)) for k in range(16)]
+stretches = wide_spans(min(taps) - 0.9, length + 0.2, crossings)
+band = shield(min(taps) - 0.9, length + 0.2, stretches, windows)
+cover = overlay(min(taps) - 0.3, length - 0.4, stretches)
+for shapes in (band, cover):
+    row.add(*shapes, *[shape.copy().mirror((0, 0), (1, 0)) for shape in shapes])
+ties = [min(taps) + 0.5 + k for k in range(int(length - min(taps) - 1.0))]
+ties = [x for x in ties if min(abs(x - tap) for tap in taps) > 0.45 and not NEUTRAL_CLEAR[0] < x < NEUTRAL_CLEAR[1]]
+input_end = max(spans["inp"]) + 0.4
 for side, sign in (("p", 1), ("n", -1)):
+    # vss on Metal4 over the bit line, which the summing line's fringe
+    # reaches otherwise. It is kept off Metal3 because there it would load
+    # the bit line three times as much.
+    rect(row, METAL[4], min(taps) - 0.9, sign * BIT_CELLS[0], length + 0.2, sign * BIT_CELLS[1])
+    for x in [k * PITCH + SHIELD_TIE for k in range(16)] + list(END_TIES):
+        square(row, VIA[3], x, sign * sum(BIT_CELLS) / 2, VIA_SIZE)
+
+    # summing line, tied to its overlay every micrometre
     hwire(row, 4, min(taps), length - 0.5, sign * SUM, SUM_WIDTH)
-    hwire(row, 2, SWITCH_START - 0.5, length - 0.5, sign * BITLINE)
+    for x in ties:
+        square(row, VIA[4], x, sign * SUM, VIA_SIZE)
+
+    # bit line, rails and labels
+    for x0, x1, (low, high) in ((SWITCH_START - 0.65, input_end, BIT_INPUT), (input_end, 0.2, BIT_END),
+                                (-0.5, length - 0.35, BIT_CELLS)):
+        rect(row, METAL[2], x0, sign * low, x1, sign * high)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VSS_ROW, RAIL)
     hwire(row, 2, RAIL_COLUMN["vdd"], length, sign * VDD_ROW, RAIL)
     label(row, 4, f"sum{side}", length - 1.0, sign * SUM)
@@ -677,16 +740,17 @@ for net, x in pins.items():
     label(row, 3, net, x, top - 0.3)
 label(row, 3, "fbn", columns["fbn"], 0.0)
 
-# ports of the switches and the probed plates of cell 0
+# ports of the switches and the probed plates of the first and last cells
 first = SWITCH_START + 0.1
 label(row, 2, "inp", first, 14.5)
 label(row, 2, "inn", first, -14.5)
 label(row, 2, "outp", sum(spans["outp"][:2]) / 2, LOCAL)
 label(row, 2, "outn", sum(spans["outp"][:2]) / 2, -LOCAL)
-label(row, 2, "xcell0/topp", 20.0, LOCAL)
-label(row, 2, "xcell0/topn", 20.0, -LOCAL)
-label(row, 2, "xcell0/botp", 5.4, STRAP)
-label(row, 2, "xcell0/botn", 5.4, -STRAP)
+for k in (0, 15):
+    label(row, 2, f"xcell{k}/topp", k * PITCH + 20.0, LOCAL)
+    label(row, 2, f"xcell{k}/topn", k * PITCH + 20.0, -LOCAL)
+    label(row, 2, f"xcell{k}/botp", k * PITCH + 5.4, STRAP)
+    label(row, 2, f"xcell{k}/botn", k * PITCH + 5.4, -STRAP)
 
 library = gdstk.Library("spuram_row", unit=1e-6, precision=1e-9)
 library.add(row, *row.dependencies(True))
