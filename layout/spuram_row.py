@@ -350,6 +350,7 @@ WINDOW = 0.45                     # half opening of the band around a summing-no
 SHIELD_TIE, END_TIES = 14.0, (-11.5, -2.0)
 TAP = SUM + 0.9                   # middle row of the summing-node vias on the bottom-plate switch
 TAP_HALF = VIA_PITCH / 2 + VIA_SIZE / 2 + 0.015
+TAP_WIDE = 3 * VIA_PITCH / 2 + VIA_SIZE / 2 + 0.02
 STRAP = BAND - 0.4                # bottom-plate strap, below the switch
 TURN = SUM - BELOW - 0.45         # Metal3 to Metal2 below the band
 VSS_ROW, VDD_ROW = 20.4, 21.8
@@ -385,12 +386,13 @@ def half_cell():
     x = bot.strips[1]
     bot.tap(cell, 1, BAND + bot.finger / 2, 5)
     rect(cell, METAL[2], x - TAP_HALF, BAND, x + TAP_HALF, BAND + bot.finger / 2 + 2 * VIA_PITCH + 0.105)
-    for metal in (3, 4, 5):
-        low = SUM - SUM_WIDTH / 2 if metal == 4 else TAP - VIA_PITCH - 0.145
-        rect(cell, METAL[metal], x - TAP_HALF, low, x + TAP_HALF, TAP + VIA_PITCH + 0.145)
-    for dx in (-VIA_PITCH / 2, VIA_PITCH / 2):
+    rect(cell, METAL[3], x - TAP_HALF, TAP - VIA_PITCH - 0.145, x + TAP_HALF, TAP + VIA_PITCH + 0.145)
+    rect(cell, METAL[4], x - TAP_WIDE, SUM - SUM_WIDTH / 2, x + TAP_WIDE, TAP + VIA_PITCH + 0.145)
+    rect(cell, METAL[5], x - TAP_WIDE, TAP - VIA_PITCH - 0.145, x + TAP_WIDE, TAP + VIA_PITCH + 0.145)
+    for column in range(4):
+        dx = (column - 1.5) * VIA_PITCH
         for dy in (-VIA_PITCH, 0, VIA_PITCH):
-            for level in (2, 3, 4):
+            for level in (2, 3, 4) if column in (1, 2) else (4,):
                 square(cell, VIA[level], x + dx, TAP + dy, VIA_SIZE)
     for strip in (0, 2):
         x = bot.strips[strip]
@@ -720,10 +722,15 @@ for side, sign in (("p", 1), ("n", -1)):
     for x in [k * PITCH + SHIELD_TIE for k in range(16)] + list(END_TIES):
         square(row, VIA[3], x, sign * sum(BIT_CELLS) / 2, VIA_SIZE)
 
-    # summing line, tied to its overlay every micrometre
+    # summing line, tied to its overlay every micrometre and over a pad
+    # beside the feedback switches, where its current enters
     hwire(row, 4, min(taps), length - 0.5, sign * SUM, SUM_WIDTH)
     for x in ties:
         square(row, VIA[4], x, sign * SUM, VIA_SIZE)
+    rect(row, METAL[4], min(taps) - 0.2, sign * (SUM - SUM_WIDTH / 2), NEUTRAL_CLEAR[0] - 0.2, sign * (SUM + 1.4))
+    for k in range(int((NEUTRAL_CLEAR[0] - min(taps) - 0.3) / VIA_PITCH) + 1):
+        for height in (SUM + VIA_PITCH, SUM + 2 * VIA_PITCH, SUM + 3 * VIA_PITCH):
+            square(row, VIA[4], min(taps) + k * VIA_PITCH, sign * height, VIA_SIZE)
 
     # bit line, rails and labels
     for x0, x1, (low, high) in ((SWITCH_START - 0.65, input_end, BIT_INPUT), (input_end, 0.2, BIT_END),
