@@ -170,20 +170,6 @@ def shield(x0, x1, spans, windows):
     return gdstk.boolean(band, holes, "not", layer=METAL[3][0], datatype=METAL[3][1])
 
 
-def overlay(x0, x1, spans):
-    # Metal5 over the p-side summing line inside the band's outline, so that
-    # the band lies between it and every line below. Along the neutralising
-    # line it keeps to the summing line's own edge, so that the line's
-    # coupling stays as sized.
-    shapes = [gdstk.rectangle((x0, SUM - OVERLAY_BELOW), (x1, SUM + OVERLAY_ABOVE[0]))]
-    for left, right in spans:
-        if min(right, x1) - max(left, x0) > 2 * OVERLAY_MARGIN + 0.2:
-            shapes.append(gdstk.rectangle((max(left + OVERLAY_MARGIN, x0), SUM - OVERLAY_BELOW),
-                                          (min(right - OVERLAY_MARGIN, x1), SUM + OVERLAY_ABOVE[1])))
-    clear = gdstk.rectangle((NEUTRAL_CLEAR[0], SUM - 1.0), (NEUTRAL_CLEAR[1], SUM - SUM_WIDTH / 2))
-    return gdstk.boolean(shapes, clear, "not", layer=METAL[5][0], datatype=METAL[5][1])
-
-
 def label(cell, metal, text, x, y):
     layer = METAL[metal][0]
     cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=PIN_TEXT))
@@ -340,9 +326,9 @@ CENTER = QUAD_X + PLATE + GAP / 2
 BAND = 12.0                       # first device row above the axis
 SUM, LOCAL, BITLINE = BAND + 0.5, BAND + 1.5, BAND + 3.5
 SUM_WIDTH = 0.2
-OVERLAY_BELOW = 0.6               # Metal5 over the summing line, toward the axis
-OVERLAY_ABOVE = 0.6, 1.5          # away from it, where the band is narrow and where it is wide
-OVERLAY_MARGIN = 0.45             # wide part short of the band's narrowing
+SUM_WIDE = 1.8                    # summing line between the band's narrowings, away from the axis
+SUM_NARROW = 0.6                  # summing line where a line crosses the band
+SUM_MARGIN = 0.45                 # wide part short of the band's narrowing
 SHIELD = 0.7                      # half width of the vss band where a line crosses it
 BELOW, ABOVE = 0.7, 1.8           # reach of the band elsewhere, toward and away from the axis
 HOP = SHIELD + 0.45
@@ -375,7 +361,7 @@ def unit_origin(column, row):
 def half_cell():
     # devices of one side of a cell, drawn for p and mirrored for n
     cell = gdstk.Cell("spuram_cell_half")
-    bot = Mos(cell, "nmos", 4.5, 0.3, 2, 4.6, BAND)
+    bot = Mos(cell, "nmos", 4.5, 0.3, 2, 4.6, BAND, {0: (0.0, 0.7), 2: (0.0, 0.7)})
     sel_n = Mos(cell, "nmos", 9.5, 0.45, 2, 7.6, BAND)
     sel_p = Mos(cell, "pmos", 14.5, 0.2, 2, 11.0, BAND)
 
@@ -385,14 +371,13 @@ def half_cell():
     # line, two columns of three, so that the line keeps the band under it.
     x = bot.strips[1]
     bot.tap(cell, 1, BAND + bot.finger / 2, 5)
-    rect(cell, METAL[2], x - TAP_HALF, BAND, x + TAP_HALF, BAND + bot.finger / 2 + 2 * VIA_PITCH + 0.105)
+    rect(cell, METAL[2], x - TAP_HALF, BAND + bot.finger / 2 - 2 * VIA_PITCH - 0.105, x + TAP_HALF, BAND + bot.finger / 2 + 2 * VIA_PITCH + 0.105)
     rect(cell, METAL[3], x - TAP_HALF, TAP - VIA_PITCH - 0.145, x + TAP_HALF, TAP + VIA_PITCH + 0.145)
     rect(cell, METAL[4], x - TAP_WIDE, SUM - SUM_WIDTH / 2, x + TAP_WIDE, TAP + VIA_PITCH + 0.145)
-    rect(cell, METAL[5], x - TAP_WIDE, TAP - VIA_PITCH - 0.145, x + TAP_WIDE, TAP + VIA_PITCH + 0.145)
     for column in range(4):
         dx = (column - 1.5) * VIA_PITCH
         for dy in (-VIA_PITCH, 0, VIA_PITCH):
-            for level in (2, 3, 4) if column in (1, 2) else (4,):
+            for level in (2, 3) if column in (1, 2) else ():
                 square(cell, VIA[level], x + dx, TAP + dy, VIA_SIZE)
     for strip in (0, 2):
         x = bot.strips[strip]
@@ -533,8 +518,13 @@ def end_half():
             level = outer if k % 2 == 0 else inner
             mos.tap(cell, k, level)
             if level == SUM and (net != "sum" or k == ng // 2):
-                via(cell, mos.strips[k], SUM, 2, 5)
+                # the copies' stacks sit a little above the axis side, clear
+                # of the neutralising line that runs past them
+                lift = COPY_LIFT if net == "sum" else 0.0
+                via(cell, mos.strips[k], SUM + lift, 2, 4)
                 taps.append(mos.strips[k])
+                if net == "sum":
+                    COPY_TAPS.append(mos.strips[k])
         if net == "sum":
             hwire(cell, 2, mos.strips[0], mos.strips[-1], SUM)
         else:
@@ -567,16 +557,21 @@ RAIL_COLUMN = {"vss": -END_WIDTH - 0.6, "vdd": -END_WIDTH - 1.4}
 # Copies of the feedback switch with both ends on the summing node, driven
 # by the opposite fb line, take back the switch's channel charge when fb
 # opens. Without them a share of that charge that depends on the level stays
-# in the written cell when bot opens.
+# in the written cell when bot opens. The PMOS copy is placed farther out,
+# because the extraction then gives the summing node's lumped diffusion to
+# the NMOS copy on both halves; the other order gave sump an n+ and sumn a
+# p+ junction, whose difference every read left in the cell as an offset.
 DUMMIES = [("nmos", 4, 0.13, 2, "fbp", "sum"), ("pmos", 2, 0.13, 1, "fbn", "sum")]
-DUMMY_X = {"fbp": -4.0, "fbn": -1.45}
+DUMMY_X = {"fbp": -1.45, "fbn": -4.0}
+COPY_LIFT = 0.15
+COPY_TAPS = []
 
 # The neutralising line's length sets its capacitance to the opposite
 # summing node, 1.00 fF with its route. It cancels the read's gain term on
 # the extracted row, and is set between the DC pattern, which needs more,
 # and the loss per read, which needs less.
 NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
-NEUTRAL_LENGTH = 5.3
+NEUTRAL_LENGTH = 8.0
 NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band
 NEUTRAL_LINE = SUM - 0.5          # Metal4 beside the summing line, 0.3 um apart
 NEUTRAL_CLEAR = min(NEUTRAL_COLUMN.values()) - 0.4, max(NEUTRAL_COLUMN.values()) + NEUTRAL_LENGTH + 0.4
@@ -703,16 +698,13 @@ row.add(gdstk.Reference(end))
 # buses along the row, both halves
 length = 16 * PITCH
 crossings = [x for x in columns.values() if x > min(taps)] + [k * PITCH + x for k in range(16) for x in COLUMN.values()]
-windows = [((x - WINDOW, SUM - WINDOW), (x + WINDOW, SUM + WINDOW)) for x in taps]
+windows = [((x - WINDOW, SUM - WINDOW), (x + WINDOW, SUM + WINDOW + (0.2 if x in COPY_TAPS else 0.0))) for x in taps]
 windows += [((k * PITCH + SUM_TAP - TAP_HALF - 0.25, SUM + SUM_WIDTH / 2),
              (k * PITCH + SUM_TAP + TAP_HALF + 0.25, SUM + ABOVE + 0.1)) for k in range(16)]
 stretches = wide_spans(min(taps) - 0.9, length + 0.2, crossings)
 band = shield(min(taps) - 0.9, length + 0.2, stretches, windows)
-cover = overlay(min(taps) - 0.3, length - 0.4, stretches)
-for shapes in (band, cover):
+for shapes in (band,):
     row.add(*shapes, *[shape.copy().mirror((0, 0), (1, 0)) for shape in shapes])
-ties = [min(taps) + 0.5 + k for k in range(int(length - min(taps) - 1.0))]
-ties = [x for x in ties if min(abs(x - tap) for tap in taps) > 0.45 and not NEUTRAL_CLEAR[0] < x < NEUTRAL_CLEAR[1]]
 input_end = max(spans["inp"]) + 0.4
 for side, sign in (("p", 1), ("n", -1)):
     # vss on Metal4 over the bit line, which the summing line's fringe
@@ -722,15 +714,17 @@ for side, sign in (("p", 1), ("n", -1)):
     for x in [k * PITCH + SHIELD_TIE for k in range(16)] + list(END_TIES):
         square(row, VIA[3], x, sign * sum(BIT_CELLS) / 2, VIA_SIZE)
 
-    # summing line, tied to its overlay every micrometre and over a pad
-    # beside the feedback switches, where its current enters
+    # summing line, widened away from the axis over the band, and over a
+    # pad beside the feedback switches, where its current enters. Its edge
+    # toward the axis stays where the neutralising line was sized.
     hwire(row, 4, min(taps), length - 0.5, sign * SUM, SUM_WIDTH)
-    for x in ties:
-        square(row, VIA[4], x, sign * SUM, VIA_SIZE)
-    rect(row, METAL[4], min(taps) - 0.2, sign * (SUM - SUM_WIDTH / 2), NEUTRAL_CLEAR[0] - 0.2, sign * (SUM + 1.4))
-    for k in range(int((NEUTRAL_CLEAR[0] - min(taps) - 0.3) / VIA_PITCH) + 1):
-        for height in (SUM + VIA_PITCH, SUM + 2 * VIA_PITCH, SUM + 3 * VIA_PITCH):
-            square(row, VIA[4], min(taps) + k * VIA_PITCH, sign * height, VIA_SIZE)
+    edge = SUM - SUM_WIDTH / 2
+    rect(row, METAL[4], min(taps), sign * edge, length - 0.5, sign * (edge + SUM_NARROW))
+    for left, right in stretches:
+        left, right = max(left + SUM_MARGIN, min(taps)), min(right - SUM_MARGIN, length - 0.5)
+        if right - left > 0.2:
+            rect(row, METAL[4], left, sign * edge, right, sign * (edge + SUM_WIDE))
+    rect(row, METAL[4], min(taps) - 0.2, sign * edge, NEUTRAL_CLEAR[0] - 0.2, sign * (SUM + 1.4))
 
     # bit line, rails and labels
     for x0, x1, (low, high) in ((SWITCH_START - 0.65, input_end, BIT_INPUT), (input_end, 0.2, BIT_END),
