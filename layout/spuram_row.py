@@ -567,9 +567,8 @@ COPY_LIFT = 0.15
 COPY_TAPS = []
 
 # The neutralising line's length sets its capacitance to the opposite
-# summing node, 1.00 fF with its route. It cancels the read's gain term on
-# the extracted row, and is set between the DC pattern, which needs more,
-# and the loss per read, which needs less.
+# summing node, 1.36 fF with its route. It is sized so that a read alone
+# neither grows nor shrinks a value at the three corners.
 NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
 NEUTRAL_LENGTH = 8.0
 NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band

@@ -102,7 +102,7 @@ XMfdnn  sumn  fbp   sumn  vss   sg13_lv_nmos  w=4u     l=0.13u  ng=2
 XMfdnp  sumn  fbn   sumn  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
 * The neutralising capacitance is drawn wire only: each output runs a
-* Metal4 line of 5.8 um beside the opposite summing line, 1.00 fF in the
+* Metal4 line of 8.0 um beside the opposite summing line, 1.36 fF in the
 * extraction. It has no device, so schematic benches leave it out.
 
 * input close delay, two units
