@@ -570,7 +570,7 @@ COPY_TAPS = []
 # summing node, 1.36 fF with its route. It is sized so that a read alone
 # neither grows nor shrinks a value at the three corners.
 NEUTRAL_COLUMN = {"outp": -11.0, "outn": -10.2}
-NEUTRAL_LENGTH = 8.0
+NEUTRAL_LENGTH = 8.4
 NEUTRAL_TURN = SUM - 1.5          # Metal3 to Metal4 below the band
 NEUTRAL_LINE = SUM - 0.5          # Metal4 beside the summing line, 0.3 um apart
 NEUTRAL_CLEAR = min(NEUTRAL_COLUMN.values()) - 0.4, max(NEUTRAL_COLUMN.values()) + NEUTRAL_LENGTH + 0.4
