@@ -27,29 +27,32 @@ Metal3 strip, which shielded it from the summing line's fringe but loads
 it three times as much for its area. The select NMOS gate line is lifted
 0.6 um on Metal1, clear of the wider bit line.
 
-The summing line keeps its Metal4 line of 0.2 um and gains a Metal5
-overlay inside the band's outline, 1.2 um wide where lines cross the band
-and 2.1 um elsewhere, tied to the line by a Via4 every micrometre and by a
-pad of 30 Via4 beside the feedback switches. Along the neutralising line
-the overlay stops at the summing line's lower edge, so that the line's
-gap and coupling stay as sized. The bottom-plate switches are the kit's
-device with contacts over the whole of every strip. Their summing-node
-strip reaches the line through five Via1, then two columns of three Via2
-and Via3 in a window of the band above the line, so that the band stays
-whole under the line, and four columns of three Via4 to the overlay. The
-feedback switches keep their trimmed contacts.
+The summing line is widened on Metal4 away from the axis, over the band:
+1.8 um between the band's narrowings and 0.7 um where the cell's gate
+columns cross the band, so that the band still reaches 0.1 um past it
+there. Its edge toward the axis stays where it was, so the neutralising
+line's gap is unchanged. The bottom-plate switches keep contacts over the
+whole of their summing-node strip, which reaches the line through five
+Via1 and then two columns of three Via2 and Via3 in a window of the band
+above the line. Their bottom-plate strips keep the trimmed contacts at the
+foot of the finger, because contacts over the whole finger put the two
+strips' Metal1 side by side and coupled the summing node to every idle
+cell's bottom plate. The feedback switches keep their trimmed contacts.
 
-The band and the Metal2 hops of the crossing columns are as before, and
-no switching line comes nearer to summing-node metal than it did. For a
-crossing column the nearest approach stays the Metal4 line, 1.57 um above
-its hop with the band between. The overlay lies inside the band's
-outline, so the band is also between it and every line below Metal3, and
-it passes at least 1.6 um from the columns' Metal3, where the Metal4 line
-passes 1.0 um from it (the kit's cross-section has 0.54 um from Metal3 to
-Metal4 and 1.57 um to Metal5). For the bottom-plate gate the nearest
-approach stays the switch's own gate beside the summing-node strip. The
-tap's Metal2 comes within 0.45 um of that gate's Metal2 line, where it
-came within 1.0 um before.
+A first version carried a Metal5 overlay over the summing line in place
+of the wider Metal4, with the plate strips also fully contacted. It met
+the bound with 34.6 ohm, but its fringe and the contacts coupled each
+summing node to the idle cells' floating plates (13.3 fF to its own
+bottom plates against 1.9 fF before), which follow the bit line during a
+read, and every read then shrank a value by 0.45 % at tt. It was removed.
+
+The band and the Metal2 hops of the crossing columns are as before. The
+wider Metal4 lies inside the band's outline, with the band reaching at
+least 0.1 um past it where a column crosses and 0.1 um past it elsewhere,
+so the band stays between it and every line below Metal3. For the
+bottom-plate gate the nearest approach stays the switch's own gate beside
+the summing-node strip. The tap's Metal2 comes within 0.45 um of that
+gate's Metal2 line, where it came within 1.0 um before.
 
 2 Bit line
 ----------
@@ -83,22 +86,22 @@ um) to the bottom-plate strip of cell 15 (x = 417.9 um).
 ============================================  ============  ===========
 Part                                          Before (ohm)  After (ohm)
 ============================================  ============  ===========
-Metal4 line, with the Metal5 overlay after    222.0         24.0
+Metal4 at the end of the row                  6.7           1.2
+Metal4 along the cells                        215.3         29.2
 Metal4 riser to the tap                       0.3           0
 Via1 on the bottom-plate strip                20.0          4.0
 Via2                                          20.0          3.3
 Via3                                          20.0          3.3
-Total                                         282.3         34.6
-Share of the bottom-plate switch (0.85 kohm)  1/3.0         1/24.6
+Total                                         282.3         41.0
+Share of the bottom-plate switch (0.85 kohm)  1/3.0         1/20.7
 ============================================  ============  ===========
 
-The line was 2155 squares of 0.2 um Metal4. Its Metal4 and Metal5 make
-207 squares in parallel after the change (21.3 ohm), and a two-layer
-ladder with the Via4 ties as drawn gives the 24.0 ohm of the table, which
-counts the Via4 at both ends. The riser is now part of the tap's Metal4
-pad. The taps of the feedback switches keep one cut of Via1 to Via3 each,
-60 ohm, in series with the 1.45 kohm switch, whose drop a write does not
-see.
+The line was 2155 squares of 0.2 um Metal4. After the change the end of
+the row is 11.2 squares and the cells 283.6, of which 84.2 are the 0.7 um
+crossings (59 um) and 199.4 the 1.8 um stretches (359 um). The riser is
+now part of the tap's Metal4 pad. The taps of the feedback switches keep
+one cut of Via1 to Via3 each, 60 ohm, in series with the 1.45 kohm
+switch, whose drop a write does not see.
 
 4 Capacitance
 -------------
@@ -109,37 +112,35 @@ summed over the capacitors of each net, before and after.
 ====  =============  ============  ===============  ==============
 Net   To vss before  To vss after  All nets before  All nets after
 ====  =============  ============  ===============  ==============
-sump  62.41 fF       110.47 fF     70.48 fF         142.47 fF
-sumn  62.40 fF       110.43 fF     70.53 fF         142.60 fF
-blp   30.54 fF       44.77 fF      106.50 fF        132.38 fF
-bln   30.52 fF       44.75 fF      106.50 fF        132.39 fF
+sump  62.41 fF       108.36 fF     70.48 fF         125.16 fF
+sumn  62.40 fF       108.35 fF     70.53 fF         125.28 fF
+blp   30.54 fF       44.81 fF      106.50 fF        132.01 fF
+bln   30.52 fF       44.79 fF      106.50 fF        132.02 fF
 ====  =============  ============  ===============  ==============
 
-The summing node's own wire capacitance doubles, mostly the overlay's
-fringe to the band. The following table splits the coupling of sump
-among the nets it reaches (sumn is its mirror image within 0.15 fF).
+The summing node's wire capacitance to vss grows by 46 fF, the wider line
+over the band. The following table splits the coupling of sump among the
+nets it reaches (sumn is its mirror image within 0.12 fF), with the
+neutralising line at 5.8 um before and 8.4 um after.
 
 ==================================  ===========  ==========
 Nets                                Before (fF)  After (fF)
 ==================================  ===========  ==========
-Own side's top plates, 16 cells     1.34         4.86
-Own side's bottom plates, 16 cells  1.93         13.32
-Other side's plates                 1.05         5.85
-Bottom-plate and select lines       1.84         4.94
-Own bit line                        0.40         0.85
-Own output                          0.15         0.20
-Opposite output                     1.00         1.06
-Other nets but vss and vdd          0.16         0.20
-vdd                                 0.22         0.73
+Own side's top plates, 16 cells     1.34         2.95
+Own side's bottom plates, 16 cells  1.93         5.15
+Other side's plates                 1.05         2.32
+Bottom-plate and select lines       1.84         3.85
+Own bit line                        0.40         0.72
+Own output                          0.15         0.17
+Opposite output                     1.00         1.36
+vdd                                 0.22         0.12
 ==================================  ===========  ==========
 
-The full contacts alone take the own bottom plates to 6.59 fF and the
-bottom-plate and select lines to 2.46 fF, because the summing-node strip's
-Metal1 now runs beside its neighbours and up to the gate contact. The rest
-is fringe of the overlay and the taps, which Magic follows for 8 um, past
-the band to the plates and gate lines. The read's gain term gains 0.5 fF
-of own bit line and output against 0.06 fF on the neutralising line, so
-the neutralising line is to be sized again.
+The full contacts and the five Via1 of the summing-node strip take most
+of the rise to the own bottom plates, and the wider line the rise to the
+top plates and gate lines, through the band's windows and beyond its
+edges. The neutralising line is 8.4 um long to cancel the larger own-side
+coupling (doc/notes, switch edges).
 
 5 Tracking
 ----------
@@ -155,7 +156,10 @@ ss_cold  0.6092 ns      0.6092 ns       0.6146 ns     0.6146 ns
 ff_hot   0.2345 ns      0.2345 ns       0.2364 ns     0.2364 ns
 =======  =============  ==============  ============  =============
 
-The two cells agree, because the extraction has no resistance. It does
+The after columns are those of the overlay version; the final row gives
+0.3253, 0.6144 and 0.2363 ns for both cells (signoff run of the row's
+configuration, 2026-12-20). The two cells agree, because the extraction has
+no resistance. It does
 see the bit line's 26 fF of extra wire, 5.4 ps of lag at ss_cold through
 the input switch, and not the resistance taken out of the lines.
 
@@ -177,8 +181,8 @@ change, and the resistance that the extraction finds near the switches
 adds about 10 ps even at cell 0.
 
 Figures: resistances by hand from the drawn geometry and the kit's
-extraction rules, the squares of the summing line and its ladder from a
-design-aid script over the GDS, not kept. Capacitance from signoff extract
+extraction rules, the squares of the summing line from its Metal4 shapes
+in the GDS, read by a design-aid script that is not kept. Capacitance from signoff extract
 of the row before and after. row_track from signoff sim at each corner,
 the before column with the two-cell deck on the row as it was drawn. The
 runs with resistance used a copy of the row's configuration with
