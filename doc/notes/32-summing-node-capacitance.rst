@@ -170,7 +170,8 @@ loop slows with its feedback factor.
 4 Couplings of the drawn row
 ----------------------------
 
-On the row as drawn a read shrinks its value by 0.37 to 0.48 %, beyond
+On the version of the row with the Metal5 overlay a read shrank its value
+by 0.37 to 0.48 %, beyond
 the limit of 0.05 % at every corner, while the row before the Metal5
 overlay and the wider bit lines gave -0.009 % at tt. At tt 0.042 % of it
 is the finite-gain share and 0.405 % is coupling. The Metal5 overlay
@@ -185,8 +186,8 @@ moved with the output.
 Most of the rest comes from the own bit line and the selected top plate,
 which now exceed the neutralising line's 0.98 fF by 0.3 fF per side.
 
-The idle-plate coupling should be cut at its cause, by keeping the overlay
-clear of the cells' plates, because it depends on how far floating plates
+The idle-plate coupling had to be cut at its cause, by keeping summing
+metal clear of the cells' plates, because it depends on how far floating plates
 follow the bit line and would track poorly in a longer neutralising line.
 Without it a read would still shrink by 0.13 % at tt, which is about
 1.6 um more neutralising line at 0.165 fF/um and 0.08 % per um.
@@ -214,3 +215,32 @@ deck of those reread runs, run again by ngspice with the capacitor added
 or the extracted row edited or swapped. The summing nodes' difference was
 saved in the run with 2 fF to the opposite outputs, which does not change
 vN / V.
+
+6 The final row
+---------------
+
+The overlay was removed, and the summing line widened on Metal4 over the
+band instead, with the bottom-plate switches' plate strips trimmed again
+(doc/notes, wire resistance). The following table gives the couplings of
+sump on the final row's extraction, beside those of the overlay version.
+
+==========================================  ===============  =========
+Net group (sump)                            Overlay version  Final row
+==========================================  ===============  =========
+vss                                         110.49           108.36
+Idle and selected cells' plates, own side   18.18            8.10
+Cells' plates, opposite side                5.85             2.32
+Bottom-plate, select and other controls     5.14             3.85
+Own bit line                                0.85             0.72
+Own output                                  0.20             0.17
+Opposite output (neutralising line)         0.98             1.36
+==========================================  ===============  =========
+
+With the neutralising line at 8.4 um (1.36 fF) the change per read at
++375 mV is +0.025, -0.015 and +0.014 % at tt, ss_cold and ff_hot, and
+the read-loop gain at ff_hot is 60.4 dB in slow mode and 61.4 dB in fast
+mode (signoff sim of reread and loop, extracted row, 2026-12-20). The
+46 fF that the wider line adds to vss costs about 0.6 dB of read-loop
+gain, so the slow mode at ff_hot keeps 0.4 dB over its 60 dB bound. The
+sections above are from the overlay version and were not run again on
+the final row.
