@@ -28,7 +28,8 @@ so bot is off before the OTA can respond, and its charge splits by the
 capacitances alone. The driver's PMOS, which closes bot at the start of a
 read, is unchanged. The neutralising line was then shortened from 5.8 to
 5.3 um, because the write no longer needed the read's over-correction to
-hide it.
+hide it, and set to 8.4 um once the summing lines were widened (doc/notes,
+wire resistance).
 
 1 Write
 -------
