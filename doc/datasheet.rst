@@ -206,8 +206,8 @@ the input to the output. The row's bench row_switch drives both orders
 with 0.1 ns of pin skew against them and holds the gap between one switch
 reaching its off state and the other leaving it above zero (section 8).
 
-The sequencer's switch lines leave its routed layout within 0.086 ns of
-each other at the slow corner and 0.035 ns at the fast one (section 7).
+The sequencer's switch lines leave its routed layout within 0.068 ns of
+each other at the slow corner and 0.031 ns at the fast one (section 7).
 The store is held to a skew of 0.1 ns, a third of the row's smallest edge
 step: the line and reread benches move fb's opening edge 0.1 ns late and
 its closing edge 0.1 ns early against the other lines, the worse direction
@@ -219,7 +219,7 @@ at every edge step, and their rows are met.
 The figures below come from the whole store with the row extracted from
 its layout (capacitance only), the OTA, CMFB and bias as schematics, and
 the sequencer RTL in d_cosim, made by ``signoff run signoff/spuram.toml``
-in one ``.ci/run`` on a clean clone of commit 34139bd on 2026-12-20. The
+in one ``.ci/run`` on a clean clone of commit ddc712a on 2026-12-20. The
 noise estimate from .noise is included in the line rows. Nothing in this
 section comes from the model. The specification's rows are given in the
 following table.
@@ -234,34 +234,34 @@ following table.
      - ff_hot
    * - RMS error at 10 MS/s (% FS)
      - 0.4
-     - 0.058
-     - 0.052
+     - 0.051
      - 0.059
+     - 0.064
    * - RMS error at 2.5 MS/s (% FS)
      - 0.4
-     - 0.053
-     - 0.055
-     - 0.063
+     - 0.049
+     - 0.067
+     - 0.071
    * - Worst cell of the DC pattern (mV)
      - 8
-     - 0.32
-     - 0.10
-     - 0.19
+     - 0.17
+     - 0.23
+     - 0.37
    * - Droop over 20 us (mV)
      - 4
-     - 0.027
-     - 0.015
-     - 0.49
+     - 0.061
+     - 0.038
+     - 0.69
    * - Differential phase margin, worst of write, read and reset (deg), slow / fast
      - 55
-     - 63.3 / 73.5
-     - 64.8 / 73.3
-     - 59.4 / 67.2
+     - 62.1 / 71.8
+     - 63.6 / 71.5
+     - 58.2 / 65.7
    * - Common-mode phase margin, worst of write, read and reset (deg), slow / fast
      - 55
-     - 66.7 / 74.5
-     - 70.5 / 77.1
-     - 59.3 / 65.1
+     - 66.3 / 74.1
+     - 70.1 / 76.9
+     - 58.8 / 64.6
    * - Output common mode after start-up (mV), slow / fast
      - 10
      - 0.7 / 1.1
@@ -269,16 +269,17 @@ following table.
      - 1.5 / 0.1
    * - First read-back after start-up (mV), slow / fast
      - 8
-     - 0.36 / 0.39
-     - 0.13 / 0.20
-     - 0.18 / 0.15
+     - 0.09 / 0.14
+     - 0.20 / 0.12
+     - 0.15 / 0.13
 
 The worst phase margins at ff_hot are those of the reset configuration, in
 which fb and sout are closed and the unity-gain loop carries the bit line
 that it precharges. The pedestal, mean plus and minus three sigma over 30
-fixed-seed mismatch samples at tt, lies between -0.84 and +0.91 mV for a
-cell written at 0 V, between -1.18 and +0.62 mV at +375 mV and between
--0.49 and +1.28 mV at -375 mV, against a limit of 6 mV.
+fixed-seed mismatch samples at tt, lies between -0.88 and +0.78 mV for a
+cell written at 0 V, between -0.89 and +0.71 mV at +375 mV and between
+-0.71 and +0.70 mV at -375 mV, against a limit of 6 mV. The same samples
+at ss_cold and ff_hot are in doc/mismatch.rst.
 
 The supply power of the store at tt is given in the following table,
 beside that of the sequencer. The store's figure is the supply current of
@@ -306,10 +307,11 @@ bursts, so over a line time it costs less than this figure.
 
 The rows of the project's own are given in the following table. The start
 from outputs and summing nodes at vdd with ibias late gives the same
-figures as the ramped start-up within 0.01 mV. The levels bench writes
-sixteen seeded random levels (tests/cases/random_levels.spice) as a line
-at 10 MS/s and reads the line twice; its error is the transient's alone,
-without the noise estimate.
+figures as the ramped start-up within 0.01 mV. The pattern bench writes
+sixteen DC levels as a line at 10 MS/s and reads the line twice: seeded
+random levels (tests/cases/random_levels.spice) with the DC pattern's
+full-scale extremes, +375 and -375 mV alternating, in cells 4 to 7. Its
+levels rows take the transient's error alone, without the noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -319,54 +321,71 @@ without the noise estimate.
      - tt
      - ss_cold
      - ff_hot
+   * - RMS error at 10 MS/s, aim of the error budget (% FS)
+     - 0.1
+     - 0.051
+     - 0.059
+     - 0.064
+   * - RMS error at 2.5 MS/s, aim of the error budget (% FS)
+     - 0.1
+     - 0.049
+     - 0.067
+     - 0.071
    * - Gain error of the DC pattern, straight-line fit (%)
      - 0.15
-     - -0.106
-     - -0.029
-     - -0.051
-   * - RMS error of the first read of the random levels (% FS)
+     - -0.039
+     - +0.042
+     - -0.071
+   * - RMS error of the first read of the sixteen levels (% FS)
      - 0.1
-     - 0.035
-     - 0.010
-     - 0.017
-   * - History term of the random levels, worse read (%)
+     - 0.014
+     - 0.016
+     - 0.026
+   * - History term of the levels, worse read (%)
      - 0.02
      - -0.002
-     - -0.003
-     - +0.001
-   * - Change of a level from its first read to its second (%)
-     - 0.1
-     - +0.026
-     - +0.048
-     - +0.050
+     - -0.002
+     - +0.003
+   * - Change of a level from its first read to its second (%), open
+     - 0.05
+     - -0.051
+     - -0.018
+     - +0.071
    * - One cell written at +375 mV and read back (mV)
      - 1.5
-     - 0.41
-     - 0.16
-     - 0.16
+     - 0.14
+     - 0.18
+     - 0.17
    * - Change of a +375 mV cell from one read to the next (%), positive where it shrinks
-     - 0.1
-     - -0.035
-     - -0.055
-     - -0.070
+     - 0.05
+     - +0.025
+     - -0.015
+     - +0.014
    * - Read-loop gain at its plateau (dB), slow / fast
      - 60
-     - 68.4 / 66.7
-     - 70.5 / 68.3
-     - 61.3 / 62.4
+     - 67.4 / 65.7
+     - 69.5 / 67.3
+     - 60.4 / 61.4
 
 The fit of each read's error against its written value and the previous
-read's value, on the first read of the random levels, gives a gain term of
--0.099, -0.021 and -0.051 %, an offset of -0.001, 0.000 and -0.033 mV and
-a residue of 0.062, 0.050 and 0.017 mV RMS at tt, ss_cold and ff_hot. A
-read therefore no longer carries the previous one, and the gain term left
-is what the neutralisation does not cancel (doc/notes, neutralisation).
-The read-loop gain is taken with the summing nodes at the reset level, at
-the plateau between the leakage corner of the idle cells and the OTA's
-dominant pole, 1 to 4.5 kHz; at ff_hot the gain at 1 kHz is 58.5 dB in
-slow mode and 59.2 dB in fast mode (doc/notes, read-loop operating point).
+read's value, on the first read of the levels, gives a gain term of
+-0.039, +0.042 and -0.071 %, an offset of -0.037, -0.019 and -0.099 mV and
+a residue of 0.023, 0.023 and 0.025 mV RMS at tt, ss_cold and ff_hot. A
+read therefore carries nothing of the previous one. The feedback and
+bottom-plate drivers remove the write's own gain error at its cause, and
+the neutralising line is sized so that a read alone neither grows nor
+shrinks a value (doc/notes, switch edges). The change of a level from its
+first read to its second misses its 0.05 % at tt and ff_hot and is open
+in signoff/pending: between the two reads of a line a cell at ff_hot
+loses about 72 uV that does not follow its value, and at tt the change
+follows the value's sign more than its size, which the single-cell bench
+does not show. The read-loop gain is taken with the summing nodes at the
+reset level, at the plateau between the leakage corner of the idle cells
+and the OTA's dominant pole, 1 to 4.5 kHz; at ff_hot the gain at 1 kHz is
+58.1 dB in slow mode and 58.7 dB in fast mode (doc/notes, read-loop
+operating point).
 
-The noise estimate of the line benches is 0.33 to 0.44 mV RMS
+The noise estimate of the line benches is 0.34 to 0.46 mV RMS
 differential: kT/C and switch noise sampled in the write phase and OTA
 noise in the read phase. Each mode's estimate is integrated from
 1/(2 pi T) to 10 GHz, where T is the span between a cell's write and its
@@ -399,65 +418,39 @@ row model_loop_gain of the project's own holds T at tt to at least 60 dB.
 
    * - Figure
      - tt
-     - ss_cold
-     - ff_hot
-   * - Agreement with the transistors (% FS), limit 0.1 at tt
-     - 0.0015
-     - 0.0093
-     - 0.0052
-   * - SNDR over 1024 samples (dB), stretch 45 at tt
-     - 57.5
-     - 58.3
-     - 56.2
+   * - Agreement with the transistors (% FS), limit 0.1
+     - 0.0053
+   * - SNDR over 1024 samples (dB), stretch 45
+     - 57.3
    * - Transistor line error (% FS)
-     - 0.058
-     - 0.052
-     - 0.059
+     - 0.051
    * - Model line error (% FS)
-     - 0.057
-     - 0.043
-     - 0.053
+     - 0.046
    * - T, read-loop gain at its plateau (dB)
-     - 66.7
-     - 68.3
-     - 62.4
+     - 65.7
    * - Bandwidth (MHz)
-     - 29.0
-     - 26.6
-     - 30.3
+     - 25.2
    * - Slew rate (V/us)
-     - 38.5
-     - 35.8
-     - 39.0
+     - 35.6
    * - Offset (mV)
-     - 0.399
-     - 0.354
-     - 0.448
+     - 0.381
    * - Pedestal (mV)
-     - -0.001
-     - 0.003
-     - -0.031
+     - -0.032
    * - Read gain error beyond 1/T, bit line's share folded in (%)
-     - -0.110
-     - -0.046
-     - -0.043
-   * - Loss per read (%), positive where the value shrinks
      - -0.035
-     - -0.055
-     - -0.070
+   * - Loss per read (%), positive where the value shrinks
+     - +0.025
    * - Droop (mV/us)
-     - 0.0014
-     - 0.0008
-     - 0.0244
+     - 0.0031
    * - Noise, write and read (mV RMS)
-     - 0.384
-     - 0.350
-     - 0.444
+     - 0.392
 
-The tt column is the model bench of the signoff run of section 5, and the
-ss_cold and ff_hot columns are signoff sim runs of the model bench on the
-same tree. The model describes one read per write, in fast mode, and holds
-no tracking lag, aperture or nonlinearity (doc/notes, real-number model).
+The figures are the model bench of the signoff run of section 5. The model
+bench was not run at ss_cold and ff_hot on this tree. The model describes
+one read per write, in fast mode, and holds no tracking lag, aperture or
+nonlinearity (doc/notes, real-number model). The planted cascode fault is
+caught on the model's own loop-gain bench (model_loop), which runs the
+deck that gives T alone.
 
 7 Access sequencer
 ==================
@@ -520,25 +513,63 @@ test in Icarus finds none of the 42 output bits unknown after reset.
 The row is drawn by layout/spuram_row.py as a unit array of sixteen cells,
 27.5 um apart, with the input, output and feedback switches, the
 feedback-switch copies, the neutralising lines and every end driver at one
-end. It measures 497.8 um by 65.2 um (32,460 um2) and carries 2.0 pF of
-wiring capacitance in its extraction. Each cell's capacitor pair is four 100 fF
-cap_cmim units in a common-centroid quad, p on one diagonal and n on the
-other, and the two halves of every cell and of the switch end are mirror
-images about the row's axis. No dummy units are drawn, because a value is
-written and read on its own pair, so only p against n in one quad must
-match. Each summing line runs on Metal4 of minimum width over a grounded
-Metal3 band, which keeps its coupling to nets that move during a read to
-7.8 fF per side, 1.00 fF of it the neutralising line from the opposite
-output. The fb, sin and sout pin columns are mirrored across the axis by
-stubs, so that their edges couple to both halves alike (doc/notes, pin
-stubs). The row passes the kit's DRC with no error and matches its
-schematic in LVS (``signoff run signoff/spuram_row.toml``). Its tracking
-time constant from the pins into a held summing node, taken at 0.6 to
-0.65 V per side, is 0.32 ns at tt, 0.61 ns at ss_cold and 0.23 ns at ff_hot
-against a bound of 0.62 ns. The input and output switches break before make
-with a gap of 0.66, 0.78 and 0.64 ns at tt, ss_cold and ff_hot, taken from
-one switch's gates reaching within 0.3 V of their off rails to the other's
-leaving them, with 0.1 ns of pin skew against the gap (row_switch).
+end. It measures 497.8 um by 65.2 um (32,460 um2). Each cell's capacitor
+pair is four 100 fF cap_cmim units in a common-centroid quad, p on one
+diagonal and n on the other, and the two halves of every cell and of the
+switch end are mirror images about the row's axis. No dummy units are
+drawn, because a value is written and read on its own pair, so only p
+against n in one quad must match. Each summing line runs on Metal4 over a
+grounded Metal3 band, 1.8 um wide between the band's narrowings and 0.7 um
+where the cells' gate columns cross it, and couples 16.7 fF per side to nets
+other than the supplies, 1.36 fF of it the 8.4 um neutralising line from the
+opposite output. The bit lines are 1.1 um of Metal2 along the cells under
+a vss line on Metal4. The bottom-plate switches have contacts over the
+whole of their summing-node strip. The fb, sin and sout pin columns are
+mirrored across the axis by stubs, so that their edges couple to both
+halves alike (doc/notes, pin stubs), and the PMOS copy of the feedback
+switch is drawn farther out than the NMOS copy, so that the extraction
+gives both summing nodes the same junction (doc/notes, copy order).
+
+The row is extracted with capacitance only, so the resistance of the bit
+and summing lines to the far cell is worked out by hand from the drawn
+geometry, at the kit's worst sheet resistance of 103 mohm per square for
+Metal2 to Metal5 and 20 ohm for each cut of Via1 to Via3 (the
+high-resistance variants of Magic's extraction rules), and held under a
+twentieth of the switch resistance in the same path at ss_cold. It is
+given in the following table (doc/notes, wire resistance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line, to cell 15
+     - Squares
+     - Vias (ohm)
+     - Resistance (ohm)
+     - Switches in the path (kohm)
+     - Bound (ohm)
+   * - Bit line, input switch to select switch
+     - 423 of Metal2
+     - 5.3
+     - 48.8
+     - 1.12 (input and select)
+     - 56
+   * - Summing line, feedback tap to bottom-plate strip
+     - 295 of Metal4
+     - 10.7
+     - 41.0
+     - 0.85 (bottom-plate)
+     - 42.5
+
+The row passes the kit's DRC with no error and matches its schematic in
+LVS (``signoff run signoff/spuram_row.toml``). Its tracking time constant
+from the pins into a held summing node, taken at 0.6 to 0.65 V per side
+for cell 0 and for cell 15, is 0.325 ns at tt, 0.614 ns at ss_cold and
+0.236 ns at ff_hot for both cells against a bound of 0.62 ns. The
+input and output switches break before make with a gap of 0.66, 0.78 and
+0.64 ns at tt, ss_cold and ff_hot, taken
+from one switch's gates reaching within 0.3 V of their off rails to the
+other's leaving them, with 0.1 ns of pin skew against the gap
+(row_switch).
 
 .. image:: spuram_row_layout.png
 
@@ -550,9 +581,9 @@ is shown below (the signoff run of section 5, extracted row).
 
 .. image:: error_corners.png
 
-The read-back of a line at 10 MS/s at tt is shown below. The error
-follows the value with the sign of the gain term left after the
-neutralisation, -0.1 % at tt, and carries nothing of the previous read.
+The read-back of a line at 10 MS/s at tt is shown below. Its error stays
+within 0.21 mV at every cell and carries nothing of the previous
+read.
 
 .. image:: line_fast_tt.png
 
@@ -575,19 +606,33 @@ the values.csv of the signoff run named in section 5.
 ==============
 
 - A read leaves its own read-back in the cell, because the bottom plate
-  keeps the charge that the read's virtual ground left on it. Each read
-  of a +375 mV cell changes it by 0.035 to 0.070 % (it grows) of its value (reread), and a
-  cell read four times may drift by four times that. The project's own
-  bound is 0.1 % per read. A read that is exact to its coupling still
-  leaves the summing node's share Cpar / (C T) behind.
-- The neutralisation is a drawn wire of fixed size, set between the DC
-  pattern's gain error and the loss per read. Over the three corners the
-  pattern's gain error spreads from -0.106 % at tt to -0.029 % at ss_cold, because part of it
-  comes from the write, while the loss per read comes from the read alone
-  (doc/notes, neutralisation).
-- Under mismatch the output common mode after start-up sat up to 6.0 mV
-  from vcm in ten fixed-seed samples at tt, against 10 mV (make mismatch,
-  doc/mismatch.rst, run before the precharge and the neutralisation).
+  keeps the charge that the read's virtual ground left on it, so a value
+  read n times carries n times the read's own error. A read of a +375 mV
+  cell changes it by -0.025 to +0.015 % (reread), so four reads move it by
+  0.1 % at most. In a line read twice the largest change of a level of
+  100 mV or more is -0.051 % at tt and +0.071 % at ff_hot, over the 0.05 %
+  that the project holds it to: between the two reads of a line a cell at
+  ff_hot loses about 72 uV whatever its value, and at tt the change
+  follows the value's sign more than its size (signoff/pending).
+- The neutralisation is a drawn wire of fixed size, 1.36 fF, sized so
+  that a read alone neither grows nor shrinks a value at the three
+  corners. It cancels coupling to the own output, bit line and idle
+  cells' plates, which follow the bit line during a read, so its match
+  depends on wiring that any redraw of the summing lines changes
+  (doc/notes, wire resistance and summing-node capacitance).
+- The tracking bound of 0.62 ns is met on the row extracted with
+  capacitance only, with 6 ps of margin at ss_cold. A design-aid
+  extraction with wire resistance, on a version of the row whose summing
+  line carried a Metal5 overlay of similar resistance, gave 0.625 ns at
+  cell 0 and 0.643 ns at cell 15 at ss_cold, because the row's wiring near
+  the switches adds about 10 ps that no capacitance-only row shows
+  (doc/notes, wire resistance).
+- The read-loop gain at ff_hot in slow mode has 0.4 dB of margin over its
+  60 dB, after the wider summing lines added 46 fF per side to vss.
+- The extraction gives each summing node a lumped diffusion of 11.1 pm2
+  on one copy of the feedback switch. Both nodes now carry it on the same
+  kind of device (doc/notes, copy order), but its size follows Magic's
+  bookkeeping, not the drawn diffusion.
 - Noise is an estimate from .noise, because ngspice has no periodic noise
   analysis and its devices are silent in transient. Each mode integrates
   from 1/(2 pi T), T its write-to-read span.
@@ -597,16 +642,19 @@ the values.csv of the signoff run named in section 5.
 ================================
 
 Run: every bench of signoff/spuram.toml at tt, ss_cold and ff_hot with the
-extracted row, both modes where a row asks for them, 30 mismatch samples of
-the pedestal at tt, the model bench at tt, the sequencer's bench, its
-reset test and its flow at their one corner, the row's own configuration
-(DRC, LVS, extraction, tracking and break-before-make at the three
-corners), and the four planted faults, in one ``.ci/run`` on a clean clone
-(commit 34139bd, 2026-12-20, exit 0, SIGNOFF PASS for both configurations, 33 min of wall time and 206 CPU min on 8 cores). The model bench at ss_cold and ff_hot was run on its own
-(signoff sim of the model bench at ss_cold and ff_hot on the same tree). The mismatch sweep outside CI (``make mismatch``, ten
-samples, mismatch.rst) and the crossed corners (``make corners``,
-corners.rst) were run before the CMFB tail moved to pbias, the
-sequencer's skew, the precharge and the neutralisation, and were not run
-again. Not run: trim codes other than 4, the model in slow mode, and the
-sequencer's routed netlist in the transistor benches, which run its RTL.
-No row is open, and signoff/pending is empty.
+extracted row, both modes where a row asks for them, 30 mismatch samples
+of the pedestal at tt, the model bench and the model's loop-gain bench at
+tt, the sequencer's bench, its reset test and its flow at their one
+corner, the row's own configuration (DRC, LVS, extraction, tracking of
+cells 0 and 15 and break-before-make at the three corners), and the four
+planted faults, in one ``.ci/run`` on a clean clone with an empty HOME
+(commit ddc712a, 2026-12-20, exit 0, 28 min 27 s of wall time and 193 CPU
+min on 8 cores). It ends in SIGNOFF OPEN for the store, with the change of
+a level from its first read to its second as the one open row, and in
+SIGNOFF PASS for the row. The crossed corners (``make corners``,
+doc/corners.rst) and the mismatch sweep (``make mismatch``, ten samples of
+the line and start-up at tt and the pedestal's 30 samples at ss_cold and
+ff_hot, doc/mismatch.rst) were run on the same tree after it. Not run: the
+model bench at ss_cold and ff_hot, trim codes other than 4, the model in
+slow mode, and the sequencer's routed netlist in the transistor benches,
+which run its RTL.
