@@ -30,29 +30,30 @@ The figures below are from the whole store with the row extracted from its
 layout (capacitance only), the OTA, CMFB and bias as schematics (kit
 resistors and capacitors, estimated wire loads outside the row) and the
 sequencer RTL in d_cosim, made by `signoff run signoff/spuram.toml` in one
-`.ci/run` on a clean clone of commit 34139bd on 2026-12-20, and show
+`.ci/run` on a clean clone of commit ddc712a on 2026-12-20, and show
 typical (tt, 1.2 V, 27 C). The model, sequencer and flow rows come from
 the same run. The same run at ss_cold and ff_hot is in section 5 of
 [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Figure at tt | Limit |
 |---|---|---|
-| Read-back error, 10 MS/s (line_fast) | 0.058 % FS | 0.4 % FS |
-| Read-back error, 2.5 MS/s (line_slow) | 0.053 % FS | 0.4 % FS |
-| Worst cell of the DC pattern (pattern) | 0.32 mV | 8 mV |
-| Gain error of the DC pattern | -0.106 % | 0.15 % |
-| First read of sixteen random levels (levels) | 0.035 % FS | 0.1 % FS |
-| History term, share of the previous read (levels) | -0.002 % | 0.02 % |
-| Change of a level from its first read to its second (levels) | +0.026 % | 0.1 % |
-| Pedestal, mean plus and minus three sigma of 30 samples | -0.84 to +0.91 mV | 6 mV |
-| Phase margin, differential loop, worst configuration and mode | 63.3 deg | 55 deg |
-| Phase margin, common-mode loop, worst configuration and mode | 66.7 deg | 55 deg |
-| Read-loop gain at its plateau, worst mode | 66.7 dB | 60 dB |
+| Read-back error, 10 MS/s (line_fast) | 0.051 % FS | 0.4 % FS |
+| Read-back error, 2.5 MS/s (line_slow) | 0.049 % FS | 0.4 % FS |
+| Worst cell of the DC pattern (pattern) | 0.17 mV | 8 mV |
+| Gain error of the DC pattern | -0.039 % | 0.15 % |
+| First read of sixteen levels, seeded with four extremes (pattern) | 0.014 % FS | 0.1 % FS |
+| History term, share of the previous read (pattern) | -0.002 % | 0.02 % |
+| Change of a level from its first read to its second (pattern), open | -0.051 % | 0.05 % |
+| Change of a +375 mV cell per read (reread), positive where it shrinks | +0.025 % | 0.05 % |
+| Pedestal, mean plus and minus three sigma of 30 samples | -0.88 to +0.78 mV | 6 mV |
+| Phase margin, differential loop, worst configuration and mode | 62.1 deg | 55 deg |
+| Phase margin, common-mode loop, worst configuration and mode | 66.3 deg | 55 deg |
+| Read-loop gain at its plateau, worst mode | 65.7 dB | 60 dB |
 | Output common mode after start-up, worst mode | 1.1 mV | 10 mV |
 | Power of the store at 10 MS/s (transistors) | 0.67 mW | 1.2 mW |
 | Power of the store at 2.5 MS/s (transistors) | 0.20 mW | 0.4 mW |
-| Model against transistors, RMS error at 10 MS/s | 0.0015 % FS | 0.1 % FS |
-| Model SNDR over 1024 samples (stretch) | 57.5 dB | 45 dB |
+| Model against transistors, RMS error at 10 MS/s | 0.0053 % FS | 0.1 % FS |
+| Model SNDR over 1024 samples (stretch) | 57.3 dB | 45 dB |
 | Sequencer bench failures, reset test unknown outputs | 0, 0 | 0, 0 |
 | Sequencer flow: route violations, worst setup and hold slack | 0, 0.027 ns, 0.155 ns | 0, 0, 0 |
 | Sequencer power at 80 MHz, clock running (flow report) | 0.43 mW | none |
@@ -60,15 +61,21 @@ the same run. The same run at ss_cold and ff_hot is in section 5 of
 The store's power is the supply current of the transistor line bench,
 while the sequencer's comes from the flow's power report with every input
 toggling 0.1 times per cycle, and is not simulated as transistors. Every
-row of the specification and every row of the project's own is met at tt,
-ss_cold and ff_hot in that run, with the row extracted, and the four
-planted faults are caught: both configurations end in SIGNOFF PASS, and
-[signoff/pending](signoff/pending), which CI prints, is empty. The output
-precharges the bit line before every read, and a drawn neutralising line
-on each summing node cancels the coupling of the read's output and bit
-line, so a read carries nothing of the previous one. The drawn row passes
-DRC and LVS in its own configuration, `signoff/spuram_row.toml`, where its
-input and output switches are also shown to break before make.
+row of the specification is met at tt, ss_cold and ff_hot in that run,
+with the row extracted, and the four planted faults are caught. One row of
+the project's own is open: the change of a level from its first read to
+its second, tightened to 0.05 % so that four reads move a value by 0.2 %
+at most, is -0.051 % at tt and +0.071 % at ff_hot. It stands in
+[signoff/pending](signoff/pending), which CI prints, so the store's
+configuration ends in SIGNOFF OPEN and the drawn row's in SIGNOFF PASS.
+A read of a +375 mV cell changes it by 0.025 % at most at any corner: the feedback and bottom-plate drivers take the write's and the
+read's level-dependent charge out at their cause, and a drawn neutralising
+line on each summing node cancels the read's coupling. The drawn row
+passes DRC and LVS in its own configuration, `signoff/spuram_row.toml`,
+where the tracking of its nearest and farthest cells and the
+break-before-make of its input and output switches are shown, and the
+resistance of its bit and summing lines to the far cell is held under a
+twentieth of the switches' in the same path.
 
 ## 2 Commands
 
