@@ -16,7 +16,8 @@ were reviewed once more before they were made (W1 to W5). The sequencer's
 self-checking bench found two more cases in the logic and the row (S1 and
 S2). The specified store, with every locked row met on the extracted row,
 was reviewed once more (X1 to X12), and so was the plan changed after it
-(Y1 to Y5). Each finding is listed below with its failing case, severity,
+(Y1 to Y5), and the exact reads once they landed (Z1 to Z5, of which Z3
+and Z5 belong to later work). Each finding is listed below with its failing case, severity,
 fix and the test or run that covers it. Status gives the state of that
 cover in the current tree, from the runs named in section 11 of the
 datasheet. A cover marked open belongs to later work on the store.
@@ -257,14 +258,22 @@ datasheet. A cover marked open belongs to later work on the store.
      - costs row 1 at ss_cold
      - Bench the farthest cell too and keep the lines' resistance under a
        twentieth of the switch resistance in the same path.
-     - Open, with the work on the drawn row's hidden terms.
+     - row_track drives cells 0 and 15: 0.325, 0.614 and 0.236 ns at tt,
+       ss_cold and ff_hot for both, against 0.62 ns, met. Bit line 48.8 ohm
+       (1/23 of the input and select switches) and summing line 41.0 ohm
+       (1/20.7 of the bottom-plate switch) to cell 15, worked out per square
+       in section 8 of the datasheet. A design-aid extraction with
+       resistance gave 0.625 and 0.643 ns at ss_cold, listed in the
+       datasheet's limitations.
    * - X6
      - The bottom-plate switches keep contacts over part of the
        summing-node strip only, about 13 ohm that the extraction cannot
        see.
      - costs margin
-     - Full contacts on the bottom-plate switches.
-     - Open, with the work on the drawn row's hidden terms.
+     - Full contacts on the bottom-plate switches' summing-node strips.
+     - row_track, met as X5. The plate strips keep their trimmed contacts,
+       because full contacts there coupled every idle cell's bottom plate
+       to the summing node (doc/notes, wire resistance).
    * - X7
      - The slow mode's noise estimate started at 100 kHz, which holds for
        a write and read within about 2 us, while slow mode reads a cell up
@@ -311,9 +320,11 @@ datasheet. A cover marked open belongs to later work on the store.
      - blocks repeated reads
      - X1's fix, and a bench that reads a line twice with a row on the
        change from one read to the next.
-     - levels, change from the first read to the second within 0.1 %, and
-       reread, loss per read within 0.1 %, at every corner. First to second read +0.026, +0.048 and +0.050 %, loss per read -0.035, -0.055 and -0.070 % at tt, ss_cold and ff_hot, met (the .ci/run of section 11 of the datasheet).
-       Tightening both to 0.05 % is open.
+     - pattern, change from the first read to the second within 0.05 %,
+       and reread, change per read within 0.05 %, at every corner. Change
+       per read +0.025, -0.015 and +0.014 % at tt, ss_cold and ff_hot,
+       met; first to second read -0.051, -0.018 and +0.071 %, open in
+       signoff/pending (the .ci/run of section 11 of the datasheet).
    * - Y1
      - A two-flop reset synchroniser swallows the benches' short requests.
      - blocks every transistor row
@@ -348,5 +359,34 @@ datasheet. A cover marked open belongs to later work on the store.
      - The loop bench shows the reset configuration with the bit line
        attached. The loss per read goes to 0.05 %.
      - loop, reset configuration in both modes at every corner, within
-       the locked margin rows. The reset configuration's margins at ff_hot in slow mode are 59.4 degrees (differential) and 59.3 degrees (common mode), the worst of the three configurations, met. The 0.05 % row is open, with the
-       work on the drawn row's hidden terms.
+       the locked margin rows. The reset configuration's margins at ff_hot
+       in slow mode are 58.2 degrees (differential) and 58.8 degrees
+       (common mode), the worst of the three configurations, met. The
+       0.05 % row on the change per read is met (X12).
+   * - Z1
+     - The neutralising line over-corrected a read by 0.08 to 0.15 % and
+       hid a gain error of the write, -0.14 to -0.08 %.
+     - costs the repeated-read and pattern gain rows
+     - The write's error removed at its cause: fbp's stages widened so the
+       copies meet the switch, and the bottom-plate driver's pull-down
+       widened so bot's charge splits by capacitance; the line then sized
+       for a neutral read (doc/notes, switch edges).
+     - reread and pattern at every corner: change per read within
+       0.025 %, pattern gain -0.039, +0.042 and -0.071 %, met.
+   * - Z2
+     - CI was over its time aim, and the levels bench did not pay for
+       itself.
+     - blocks the CI budget
+     - The DC pattern and the seeded levels share one deck, and the
+       planted cascode fault reruns the model's loop deck alone.
+     - The .ci/run of section 11 of the datasheet: 28 min 27 s and
+       193 CPU min on 8 cores, met.
+   * - Z4
+     - The extraction gave sump an n+ and sumn a p+ lumped junction on the
+       feedback-switch copies.
+     - costs the hold's symmetry and every read's offset
+     - The PMOS copy drawn farther out, so both nodes carry the lump on
+       the NMOS copy (doc/notes, copy order).
+     - signoff extract of the row, both lumps on NMOS copies; offset per
+       read -0.012, -0.001 and -0.044 mV against +0.131, +0.095 and
+       +0.181 mV before. Droop at ff_hot 0.69 mV, met.
