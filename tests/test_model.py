@@ -483,3 +483,25 @@ def test_bench_needs_its_environment(monkeypatch):
     assert model.main(["model.py", "loop"]) == 2
     assert model.main(["model.py", "extra"]) == 2
     assert model.main(["model.py", "loop", "extra"]) == 2
+
+
+def test_loop_bench_gives_t_in_decibels(tmp_path, monkeypatch):
+    voltage, current = split_loop(lambda s: 1000.0 / (1 + s / 1e4) / (1 + s / 1e8), 2.0)
+
+    def deck(name, folder, header, netlist):
+        assert name == "benches/model_loop.spice"
+        write_table(os.path.join(folder, "loop_read_v.txt"), voltage)
+        write_table(os.path.join(folder, "loop_read_i.txt"), current)
+
+    monkeypatch.setattr(model.run_decks, "run_deck", deck)
+    assert model.loop_bench(str(tmp_path), "header", "netlist")["loop_gain_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_loop_bench_fails_without_its_deck_output(tmp_path, monkeypatch):
+    # a deck that writes nothing must not leave an earlier run's files in use
+    voltage, current = split_loop(lambda s: 1000.0 / (1 + s / 1e4) / (1 + s / 1e8), 2.0)
+    write_table(tmp_path / "loop_read_v.txt", voltage)
+    write_table(tmp_path / "loop_read_i.txt", current)
+    monkeypatch.setattr(model.run_decks, "run_deck", lambda *arguments: None)
+    with pytest.raises(measure.MeasureError):
+        model.loop_bench(str(tmp_path), "header", "netlist")
