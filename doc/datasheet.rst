@@ -278,8 +278,10 @@ which fb and sout are closed and the unity-gain loop carries the bit line
 that it precharges. The pedestal, mean plus and minus three sigma over 30
 fixed-seed mismatch samples at tt, lies between -0.88 and +0.78 mV for a
 cell written at 0 V, between -0.89 and +0.71 mV at +375 mV and between
--0.71 and +0.70 mV at -375 mV, against a limit of 6 mV. The same samples
-at ss_cold and ff_hot are in doc/mismatch.rst.
+-0.71 and +0.70 mV at -375 mV, against a limit of 6 mV. The same 30
+samples give -0.59 to +0.54 mV at ss_cold and -1.38 to +1.13 mV at ff_hot
+for the 0 V cell, and within -1.34 and +1.06 mV at +375 and -375 mV at
+every corner (make mismatch, doc/mismatch.rst).
 
 The supply power of the store at tt is given in the following table,
 beside that of the sequencer. The store's figure is the supply current of
@@ -633,6 +635,12 @@ the values.csv of the signoff run named in section 5.
   on one copy of the feedback switch. Both nodes now carry it on the same
   kind of device (doc/notes, copy order), but its size follows Magic's
   bookkeeping, not the drawn diffusion.
+- The crossed corners (make corners, doc/corners.rst) meet every row but
+  the change of a level from its first read to its second, which is
+  -0.057 to -0.107 % at fs at both supplies and temperatures and -0.055 %
+  at ff_hot with wcs passives. Under ten fixed-seed mismatch samples at
+  tt the line error is 0.077 % FS at most, and the output common mode
+  after start-up 6.0 mV from vcm at most, against 10 mV (make mismatch).
 - Noise is an estimate from .noise, because ngspice has no periodic noise
   analysis and its devices are silent in transient. Each mode integrates
   from 1/(2 pi T), T its write-to-read span.
