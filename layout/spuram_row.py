@@ -365,7 +365,7 @@ def half_cell():
     sel_n = Mos(cell, "nmos", 9.5, 0.45, 2, 7.6, BAND)
     sel_p = Mos(cell, "pmos", 14.5, 0.2, 2, 11.0, BAND)
 
-    # bottom-plate switch, sum node on the shared middle strip up to Metal5,
+    # bottom-plate switch, sum node on the shared middle strip up to Metal4,
     # the outer strips joined below the switch so that no plate wire crosses it
     # The vias above Metal2 sit in a window of the band above the summing
     # line, two columns of three, so that the line keeps the band under it.
@@ -374,10 +374,9 @@ def half_cell():
     rect(cell, METAL[2], x - TAP_HALF, BAND + bot.finger / 2 - 2 * VIA_PITCH - 0.105, x + TAP_HALF, BAND + bot.finger / 2 + 2 * VIA_PITCH + 0.105)
     rect(cell, METAL[3], x - TAP_HALF, TAP - VIA_PITCH - 0.145, x + TAP_HALF, TAP + VIA_PITCH + 0.145)
     rect(cell, METAL[4], x - TAP_WIDE, SUM - SUM_WIDTH / 2, x + TAP_WIDE, TAP + VIA_PITCH + 0.145)
-    for column in range(4):
-        dx = (column - 1.5) * VIA_PITCH
+    for dx in (-VIA_PITCH / 2, VIA_PITCH / 2):
         for dy in (-VIA_PITCH, 0, VIA_PITCH):
-            for level in (2, 3) if column in (1, 2) else ():
+            for level in (2, 3):
                 square(cell, VIA[level], x + dx, TAP + dy, VIA_SIZE)
     for strip in (0, 2):
         x = bot.strips[strip]
