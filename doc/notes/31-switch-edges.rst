@@ -106,3 +106,20 @@ driver widths or the deck's levels edited, on 2026-12-20; these are design
 aids and are not kept. Results from signoff sim of reread, a copy of it
 at -375 mV, and pattern at tt, ss_cold and ff_hot, extracted row,
 2026-12-20. The datasheet gives the figures of the final row.
+
+4 A line read twice
+-------------------
+
+The single-cell deck's change per read does not carry over whole to a line
+read twice. In the pattern bench of the .ci/run of ddc712a (extracted row,
+2026-12-20), the largest change of a level of 100 mV or more from its
+first read to its second is -0.051, -0.018 and +0.071 % at tt, ss_cold and
+ff_hot, against the 0.05 % that the project holds it to. At ff_hot the fit
+of the second read has an offset 72 uV below the first's, whatever the
+value, close to the droop of a held cell over the 1.65 us between a line's
+two reads (0.69 mV over 20 us in the droop bench). At tt the cells move by
+about -110 uV when positive and +60 uV when negative, nearly whatever their
+size, so the bottom-plate edge still leaves a part that follows the
+value's sign in a line. The neutralising line trades one corner against
+the other, so the row stays open in signoff/pending; the droop at ff_hot
+and that part of the edge are the causes left to take out.
