@@ -314,6 +314,10 @@ sixteen DC levels as a line at 10 MS/s and reads the line twice: seeded
 random levels (tests/cases/random_levels.spice) with the DC pattern's
 full-scale extremes, +375 and -375 mV alternating, in cells 4 to 7. Its
 levels rows take the transient's error alone, without the noise estimate.
+The reread bench writes +375 mV into cell 0 at 10 MS/s and reads it three
+times, each read burst cut by reset after its slot and the clock stopped
+for under 0.1 us between bursts; its row is the largest change between
+those three reads, and holds for those conditions alone (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +362,7 @@ levels rows take the transient's error alone, without the noise estimate.
      - 0.14
      - 0.18
      - 0.17
-   * - Change of a +375 mV cell from one read to the next (%), positive where it shrinks
+   * - Change of a +375 mV cell from one read to the next, three reads of the reread bench (%), positive where it shrinks
      - 0.05
      - +0.025
      - -0.015
@@ -609,13 +613,16 @@ the values.csv of the signoff run named in section 5.
 
 - A read leaves its own read-back in the cell, because the bottom plate
   keeps the charge that the read's virtual ground left on it, so a value
-  read n times carries n times the read's own error. A read of a +375 mV
-  cell changes it by -0.025 to +0.015 % (reread), so four reads move it by
-  0.1 % at most. In a line read twice the largest change of a level of
-  100 mV or more is -0.051 % at tt and +0.071 % at ff_hot, over the 0.05 %
-  that the project holds it to: between the two reads of a line a cell at
-  ff_hot loses about 72 uV whatever its value, and at tt the change
-  follows the value's sign more than its size (signoff/pending).
+  read n times carries n times the read's own error. In the reread
+  bench's three reads, a read of a +375 mV cell changes it by -0.015 to
+  +0.025 %, positive where it shrinks (section 5). At ss_cold a cell read
+  more than three times has been seen to change by more per read than that
+  figure, and the drift of many reads is not bounded here. In a line read
+  twice the largest change of a level of 100 mV or more is -0.051 % at tt
+  and +0.071 % at ff_hot, over the 0.05 % that the project holds it to:
+  between the two reads of a line a cell at ff_hot loses about 72 uV
+  whatever its value, and at tt the change follows the value's sign more
+  than its size (signoff/pending).
 - The neutralisation is a drawn wire of fixed size, 1.36 fF, sized so
   that a read alone neither grows nor shrinks a value at the three
   corners. It cancels coupling to the own output, bit line and idle

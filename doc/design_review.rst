@@ -16,9 +16,10 @@ were reviewed once more before they were made (W1 to W5). The sequencer's
 self-checking bench found two more cases in the logic and the row (S1 and
 S2). The specified store, with every locked row met on the extracted row,
 was reviewed once more (X1 to X12), and so was the plan changed after it
-(Y1 to Y5), and the exact reads once they landed (Z1 to Z5, of which Z3
-and Z5 belong to later work). Each finding is listed below with its failing case, severity,
-fix and the test or run that covers it. Status gives the state of that
+(Y1 to Y5), the exact reads once they landed (Z1 to Z5, of which Z3 and
+Z5 belong to later work), and a repeated read at ss_cold (Z6). Each
+finding is listed below with its failing case, severity, fix and the test
+or run that covers it. Status gives the state of that
 cover in the current tree, from the runs named in section 11 of the
 datasheet. A cover marked open belongs to later work on the store.
 
@@ -390,3 +391,9 @@ datasheet. A cover marked open belongs to later work on the store.
      - signoff extract of the row, both lumps on NMOS copies; offset per
        read -0.012, -0.001 and -0.044 mV against +0.131, +0.095 and
        +0.181 mV before. Droop at ff_hot 0.69 mV, met.
+   * - Z6
+     - At ss_cold, four separate read bursts change a cell by more per
+       read than the reread figure.
+     - costs repeated reads
+     - Four-read bound withdrawn (datasheet section 10).
+     - Open: no bench reads a cell four times.

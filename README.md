@@ -68,14 +68,17 @@ its second, tightened to 0.05 % so that four reads move a value by 0.2 %
 at most, is -0.051 % at tt and +0.071 % at ff_hot. It stands in
 [signoff/pending](signoff/pending), which CI prints, so the store's
 configuration ends in SIGNOFF OPEN and the drawn row's in SIGNOFF PASS.
-A read of a +375 mV cell changes it by 0.025 % at most at any corner: the feedback and bottom-plate drivers take the write's and the
-read's level-dependent charge out at their cause, and a drawn neutralising
-line on each summing node cancels the read's coupling. The drawn row
-passes DRC and LVS in its own configuration, `signoff/spuram_row.toml`,
-where the tracking of its nearest and farthest cells and the
-break-before-make of its input and output switches are shown, and the
-resistance of its bit and summing lines to the far cell is held under a
-twentieth of the switches' in the same path.
+In the reread bench's three reads, a read of a +375 mV cell changes it by
+0.025 % at most: the feedback and bottom-plate drivers take the write's
+and the read's level-dependent charge out at their cause, and a drawn
+neutralising line on each summing node cancels the read's coupling. A
+cell read more than three times is not bounded by that figure (section 10
+of the datasheet). The drawn row passes DRC and LVS in its own
+configuration, `signoff/spuram_row.toml`, where the tracking of its
+nearest and farthest cells and the break-before-make of its input and
+output switches are shown, and the resistance of its bit and summing
+lines to the far cell is held under a twentieth of the switches' in the
+same path.
 
 ## 2 Commands
 
