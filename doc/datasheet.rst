@@ -362,7 +362,7 @@ those three reads, and holds for those conditions alone (section 10).
      - 0.14
      - 0.18
      - 0.17
-   * - Change of a +375 mV cell from one read to the next, three reads of the reread bench (%), positive where it shrinks
+   * - Change of a +375 mV cell from one read to the next (%), positive where it shrinks
      - 0.05
      - +0.025
      - -0.015

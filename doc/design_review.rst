@@ -16,10 +16,10 @@ were reviewed once more before they were made (W1 to W5). The sequencer's
 self-checking bench found two more cases in the logic and the row (S1 and
 S2). The specified store, with every locked row met on the extracted row,
 was reviewed once more (X1 to X12), and so was the plan changed after it
-(Y1 to Y5), the exact reads once they landed (Z1 to Z5, of which Z3 and
-Z5 belong to later work), and a repeated read at ss_cold (Z6). Each
-finding is listed below with its failing case, severity, fix and the test
-or run that covers it. Status gives the state of that
+(Y1 to Y5), and the exact reads once they landed (Z1 to Z5, of which Z3
+and Z5 belong to later work). A run of four reads of one cell at ss_cold
+added Z6. Each finding is listed below with its failing case, severity,
+fix and the test or run that covers it. Status gives the state of that
 cover in the current tree, from the runs named in section 11 of the
 datasheet. A cover marked open belongs to later work on the store.
 
