@@ -102,10 +102,11 @@ on 8 cores (commit ddc712a, 2026-12-20, exit 0, SIGNOFF OPEN for the store
 with its one open row on the pending list, SIGNOFF PASS for the row). The
 spec checks of the store took 24 min 16 s, its faults 80 s and the drawn
 row's configuration about 2.5 min. A later ``.ci/run`` on a clean clone of
-commit 2db0e89, whose circuits, benches and sign-off configurations are
-those of ddc712a, took 29 min 43 s of wall time and 195 min 17 s of CPU
-(user 193 min 59 s, system 1 min 17 s) on 8 cores on 2026-12-21, exit 0,
-with the same verdicts and the same reread and levels figures.
+commit 2db0e89, which differs from ddc712a in documents, two unit tests
+and a tidy-up of the row script whose extraction is unchanged, took 29 min
+43 s of wall time and 195 min 17 s of CPU (user 193 min 59 s, system 1 min
+17 s) on 8 cores on 2026-12-21, exit 0, with the same verdicts and the
+same reread and levels figures.
 
 The run is within the 200 CPU minutes that it must stay within and the 30
 minutes that CI aims at on 8 cores. The same CPU time gives about 96
